@@ -1,0 +1,59 @@
+* originbias harness
+.include ../circuits/originbias.sp
+
+* device under test
+Xdut vs1 vs2 vddl 0 sel clk rst_n start done code0 code1 code2 code3 code4 code5
++ iout0 iout1 iout2 iout3 iout4 iout5 ical vref originbias
+
+* logic supply
+Vvddl vddl_source 0 pwl(0 0 5u {vddl})
+Rvddl vddl_source vddl 1
+
+* reset, start and select from the radio's 1.2 V logic
+Vrst rst_source 0 pwl(0 0 6u 0 6.005u {vddl})
+Rrst rst_source rst_n 1k
+Vstart start_source 0 pwl(0 0 {tstart} 0 {tstart + 5n} {vddl})
+Rstart start_source start 1k
+Vsel sel_source 0 pwl(0 {sel_first * vddl} {tsel} {sel_first * vddl} {tsel + 5n} {sel_last * vddl})
+Rsel sel_source sel 1k
+
+* calibration clock
+* Stop the clock a few cycles after done, as the radio may, to keep the run short.
+Vclk clk_source 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u {clock_cycles})
+Rclk clk_source clk 100
+
+* logic pin loads
+Cdone done 0 10f
+Ccode0 code0 0 10f
+Ccode1 code1 0 10f
+Ccode2 code2 0 10f
+Ccode3 code3 0 10f
+Ccode4 code4 0 10f
+Ccode5 code5 0 10f
+
+* bias inputs of the radio, held at 0.75 V
+Vout0 hold0 0 0.75
+Rout0 hold0 iout0 100
+Cout0 iout0 0 1p
+Vout1 hold1 0 0.75
+Rout1 hold1 iout1 100
+Cout1 iout1 0 1p
+Vout2 hold2 0 0.75
+Rout2 hold2 iout2 100
+Cout2 iout2 0 1p
+Vout3 hold3 0 0.75
+Rout3 hold3 iout3 100
+Cout3 iout3 0 1p
+Vout4 hold4 0 0.75
+Rout4 hold4 iout4 100
+Cout4 iout4 0 1p
+Vout5 hold5 0 0.75
+Rout5 hold5 iout5 100
+Cout5 iout5 0 1p
+
+* external calibration network
+Rext ical 0 60k
+Cext ical 0 5p
+Vvref vref_source 0 {vref_v}
+Rvref vref_source vref 1k
+Cvref vref 0 10p

@@ -1,0 +1,59 @@
+* cascoded fan-out mirror
+.subckt fanout vdda itrim pbias pcasc cal_en cal_enn iout0 iout1 iout2 iout3 iout4 iout5 ical vss
+
+* cascode gate bias
+* Mirror about 3 uA from pbias without a cascode, because a pcasc cascode leaves no headroom above vcasn at 2.15 V.
+XMBP vcasn pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 m=3
+* sets the leg drains near 0.3 V, one saturation voltage plus margin
+XMBN vcasn vcasn vss vss sg13_hv_nmos w=1u l=4u ng=1 m=1
+
+* master diode
+* 160 um2 for 0.45% output to copy mismatch, W = L for gm/Id near 8
+XMM master itrim vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+* long for a high output resistance at the copy leg's 2.5 V drain, wide for a saturation voltage near 0.15 V
+XMMC itrim vcasn master vss sg13_hv_nmos w=40u l=4u ng=1 m=1
+
+* gate filter
+* 213 kOhm with about 9.4 pF of cmim and leg gates gives 2 us
+XRF itrim gate vss rppd w=0.5u l=410u b=0
+* 1 pF beside 8.4 pF of leg gates, so the master pole stays below 200 ns while bypassed
+XCF gate vss cap_cmim w=26u l=26u
+* bypass while calibrating
+XMSW itrim cal_en gate vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+
+* output legs
+XML0 leg0 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XMC0 iout0 vcasn leg0 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
+XML1 leg1 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XMC1 iout1 vcasn leg1 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
+XML2 leg2 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XMC2 iout2 vcasn leg2 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
+XML3 leg3 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XMC3 iout3 vcasn leg3 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
+XML4 leg4 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XMC4 iout4 vcasn leg4 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
+XML5 leg5 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XMC5 iout5 vcasn leg5 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
+
+* calibration leg
+XML6 leg6 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XMC6 copy vcasn leg6 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
+* series switch, its drop sits above the cascode and does not reach the leg
+XMS6 diode cal_en copy vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+
+* PMOS copy into ical
+* The diode and the copy are self-cascoded pairs, so both upper devices see the same drain voltage without a pcasc level.
+* 324 um2 upper devices for the copy mismatch budget
+XPD1 diodemid diode vdda vdda sg13_hv_pmos w=36u l=9u ng=1 m=1
+XPD2 diode diode diodemid vdda sg13_hv_pmos w=36u l=2u ng=1 m=1
+XPC1 copymid diode vdda vdda sg13_hv_pmos w=36u l=9u ng=1 m=1
+XPC2 ical diode copymid vdda sg13_hv_pmos w=36u l=2u ng=1 m=1
+* turn the copy off once calibration is done
+XPU diode cal_en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+
+* wire loads
+XCP1 itrim vss cparasitic c=20f
+XCP2 gate vss cparasitic c=30f
+XCP3 vcasn vss cparasitic c=10f
+XCP4 diode vss cparasitic c=10f
+.ends fanout

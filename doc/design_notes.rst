@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each entry is a failure met while designing originbias, with its cause and
+the fix that the design now carries.
+
+Supply multiplexer
+------------------
+
+Well droop without an assist
+   The first cut was the plain well pair of the reference paper. With nearly
+   equal sources both well devices are off, and gmin and junction leakage
+   pulled vwell 650 to 740 mV below the higher source in the DC sweep. A
+   co-rising pair of sources bridged 150 to 320 uA through the deselected pass
+   device. A well assist was added: a common-gate comparator with about 20 mV
+   of hysteresis that compares vs1 and vs2 at their own potentials and drives
+   two switches beside M5 and M6. The cross-coupled pair stays.
+
+Make before break at sel edges
+   In the plain cross-coupled shifter the falling gate leads, so the new pass
+   device turned on before the old one turned off. Each pass gate is now driven
+   by a three-input NAND on vwell whose inputs are its shifter node, the other
+   pass gate and a vddl detector, so a gate can only fall once the other gate
+   is high. The gap is 0.5 to 1.1 ns.
+
+Random shifter state without vddl
+   With vddl at 0 V both pull-downs are off and the shifter latch kept its
+   power-up state, so a pass device could conduct. A small latch on vwell now
+   detects vddl. vddl sets it, capacitive coupling clears it at power-up, and
+   its output forces both pass gates high through the NANDs. A loss of vddl
+   after it was present is not detected, so the last selected pass device then
+   stays on.
+
+Assist bias starved during the ramp
+   The first assist bias came from vddl, and the well lagged 0.4 V with vddl
+   absent. A second version used a PMOS chain that had to charge its own gates
+   while the sources rose, so the assist picked the lower source and the well
+   drooped 176 mV. The bias is now an hv NMOS chain with its gates on vwell,
+   about 70 nA at 3 V, and the assist decides correctly from about 1.5 V.
+
+DC sweeps that started from a transient
+   A ``dc`` sweep run after a ``tran`` in the same deck started from the stored
+   transient state and showed the well above both sources. Sweeps that began
+   at equal sources found the comparator's metastable point. The well bench
+   now resets before its sweeps, gives every source a DC value and starts
+   each sweep from the end far from the other source.
+
+Reference and trim DAC
+----------------------
+
+Start-up latch woke in the wrong state
+   After the supply ramp the start-up latch's sense and release nodes both
+   sat at 0 V with no current flowing, because gate and junction capacitance
+   pulled release up with vdda. Capacitors of 0.1 pF from sense to vdda and
+   0.2 pF from release to vss, and a leaker that makes the off state the DC
+   state, fixed it.
+
+Late start at the fast corner
+   Only pbias was pulled down at start-up, so pcasc stayed at vdda and the
+   cascodes stayed off until vdda reached about 2.5 V. A second injector on
+   pcasc now starts the core near 1.7 V.
+
+Hidden zero-current state
+   With M1's gate taken from the drain of its cascode, ngate could stay
+   charged with no current and hold the start-up latch in its running state.
+   M1 is now a plain diode and the NMOS cascode bias comes from a stack of M1
+   and M2C. Line sensitivity fell from 0.12 to 0.04 %/V.
+
+Trim logic
+----------
+
+Flip-flops racing a slow clock edge
+   In the first transistor-level run of ``trim_sar`` the counter skipped
+   values. The bench's clock reached the 21 flip-flops with a 2 ns edge, and
+   data launched early in that edge reached the next flip-flop before it had
+   closed. The gate-level netlist passed the same sequence in Icarus. The top
+   level now buffers the clock pin with a kit buffer before the logic and the
+   latch, which gives the flip-flops a sharp edge whatever the pin's edge is.
+
+Logic at transistor level is slow
+   About 1,000 PSP transistors of standard cells take 2 to 3 CPU seconds for
+   each microsecond of a run with a running clock. The system benches
+   therefore stop the calibration clock a few cycles after done, as the
+   radio may, so that the supply changeover and the crossing sweep run with
+   static logic.

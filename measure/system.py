@@ -1,0 +1,168 @@
+"""Whole-IP figures
+
+Reads the waveform table of the system, crossing or ramp bench and prints
+their figures. Every figure is taken from the outputs' currents around the
+instant that done rises.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .timing import first_crossing, origin, settle_time
+from .waves import MeasureError, column, print_figures, read_table, window_mean
+
+NOMINAL = 10e-6
+OUTPUTS = 6
+EXTERNAL_OHMS = 60e3
+
+# Take the calibrated value once the fan-out filter has settled after done
+CALIBRATED_FROM = 5e-6
+CALIBRATED_TO = 7e-6
+
+# Read the uncalibrated current late in the settling wait, at mid-scale
+UNCALIBRATED_FROM = 28e-6
+UNCALIBRATED_TO = 31e-6
+
+
+def output_currents(table):
+    """Return the six output currents as positive sink currents."""
+    return [np.abs(column(table, f"i(vout{index})")) for index in range(OUTPUTS)]
+
+
+def logic_high(table):
+    return 0.5 * float(np.max(column(table, "v(vddl)")))
+
+
+def done_time(table):
+    """Return the first rise of done, or None when calibration never ends."""
+    return first_crossing(column(table, "time"), column(table, "v(done)"), logic_high(table))
+
+
+def code_at(table, instant):
+    """Return the trim code that the code pins show at an instant."""
+    time = column(table, "time")
+    level = logic_high(table)
+    bits = [np.interp(instant, time, column(table, f"v(code{index})")) > level for index in range(6)]
+    return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+def code_moves(table, start):
+    """Count the changes of the trim code after start."""
+    time = column(table, "time")
+    level = logic_high(table)
+    words = np.zeros(len(time), dtype=int)
+    for index in range(6):
+        words += (column(table, f"v(code{index})") > level).astype(int) << index
+    kept = words[time >= start]
+    return int(np.count_nonzero(np.diff(kept)))
+
+
+def calibrated(table, done):
+    """Return each output's calibrated current and the window it was read in."""
+    time = column(table, "time")
+    start, stop = done + CALIBRATED_FROM, done + CALIBRATED_TO
+    return [window_mean(time, current, start, stop) for current in output_currents(table)], (start, stop)
+
+
+def worst_excursion_pct(table, references, start):
+    """Return the largest |I - reference| / reference of any output after start, in %."""
+    time = column(table, "time")
+    kept = time >= start
+    worst = 0.0
+    for current, reference in zip(output_currents(table), references):
+        worst = max(worst, float(np.max(np.abs(current[kept] - reference))) / reference * 100)
+    return worst
+
+
+def worst_error_pct(currents, target):
+    return max(abs(current - target) for current in currents) / target * 100
+
+
+def system_figures(table):
+    """Figures of the system bench: calibration, changeover, quiescent current."""
+    time = column(table, "time")
+    done = done_time(table)
+    figures = dict.fromkeys(["cal_err_pct", "target_err_pct", "changeover_pct", "iq_ua", "uncal_err_pct", "code", "done_us"])
+
+    # Read the uncalibrated current from the start pin onwards
+    start = first_crossing(time, column(table, "v(start)"), logic_high(table))
+    if start is not None and start + UNCALIBRATED_TO <= time[-1]:
+        uncalibrated = [window_mean(time, current, start + UNCALIBRATED_FROM, start + UNCALIBRATED_TO) for current in output_currents(table)]
+        figures["uncal_err_pct"] = worst_error_pct(uncalibrated, NOMINAL)
+
+    if done is None or done + CALIBRATED_TO > time[-1]:
+        return figures
+
+    currents, window = calibrated(table, done)
+    target = window_mean(time, column(table, "v(vref_source)"), *window) / EXTERNAL_OHMS
+    supplies = sum(column(table, name) for name in ("i(vvs1)", "i(vvs2)", "i(vvddl)"))
+
+    figures["cal_err_pct"] = worst_error_pct(currents, NOMINAL)
+    figures["target_err_pct"] = worst_error_pct(currents, target)
+    figures["changeover_pct"] = worst_excursion_pct(table, currents, window[0])
+    figures["iq_ua"] = -window_mean(time, supplies, *window) * 1e6
+    figures["code"] = code_at(table, window[1])
+    figures["done_us"] = done * 1e6
+    return figures
+
+
+def crossing_figures(table):
+    """Figures of the crossing bench: excursion and code changes while the sources cross."""
+    done = done_time(table)
+    figures = dict.fromkeys(["dev_pct", "code_moves", "cal_err_pct"])
+    if done is None or done + CALIBRATED_TO > column(table, "time")[-1]:
+        return figures
+
+    currents, window = calibrated(table, done)
+    figures["dev_pct"] = worst_excursion_pct(table, currents, window[0])
+    figures["code_moves"] = code_moves(table, done + 1e-6)
+    figures["cal_err_pct"] = worst_error_pct(currents, NOMINAL)
+    return figures
+
+
+def ramp_figures(table, tolerance=0.01):
+    """Figures of the ramp bench: time from the higher source reaching 2.2 V to every output settled."""
+    time = column(table, "time")
+    figures = dict.fromkeys(["settle_us", "cal_err_pct", "bridge_ua"])
+
+    # Take any current pushed back into a source as a bridge between the sources
+    backwards = [column(table, "i(vvs1)"), column(table, "i(vvs2)")]
+    figures["bridge_ua"] = max(0.0, *(float(np.max(current)) for current in backwards)) * 1e6
+
+    # Take the origin from the generator of the higher source
+    generators = [column(table, "v(vs1_source)"), column(table, "v(vs2_source)")]
+    higher = max(generators, key=lambda values: values[-1])
+    instant = origin(time, higher)
+
+    done = done_time(table)
+    if done is None or done + CALIBRATED_TO > time[-1]:
+        return figures
+
+    currents, _ = calibrated(table, done)
+    finals = [window_mean(time, current, time[-1] - 2e-6, time[-1]) for current in output_currents(table)]
+    settled = [settle_time(time, current, final, tolerance, start=instant) for current, final in zip(output_currents(table), finals)]
+    if all(value is not None for value in settled):
+        figures["settle_us"] = (max(settled) - instant) * 1e6
+    figures["cal_err_pct"] = worst_error_pct(currents, NOMINAL)
+    return figures
+
+
+KINDS = {"system": system_figures, "crossing": crossing_figures, "ramp": ramp_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Prints the figures of a whole-IP bench.")
+    parser.add_argument("kind", choices=sorted(KINDS))
+    parser.add_argument("folder", nargs="?", default=".")
+    arguments = parser.parse_args(argv)
+
+    path = Path(arguments.folder) / f"{arguments.kind}.txt"
+    print(f"reading {path}", file=sys.stderr)
+    print_figures(KINDS[arguments.kind](read_table(path)))
+
+
+if __name__ == "__main__":
+    main()
