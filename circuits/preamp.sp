@@ -25,8 +25,11 @@ XRL2 outn middle vss rppd w=0.5u l=500u b=0
 
 * output filter
 * Slow the outputs to about 100 ns, so the latch kick reaching ical through the pair stays small.
-XCO1 outp vss cap_cmim w=15u l=15u
-XCO2 outn vss cap_cmim w=15u l=15u
+* Feed each cmim through one square of rppd, as in the fan-out filter.
+XRCO1 outp outpcap vss rppd w=2u l=2u b=0
+XCO1 outpcap vss cap_cmim w=15u l=15u
+XRCO2 outn outncap vss rppd w=2u l=2u b=0
+XCO2 outncap vss cap_cmim w=15u l=15u
 
 * wire loads
 XCP1 tail vss cparasitic c=10f
