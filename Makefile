@@ -4,13 +4,14 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SYNTH := build/synth
 LOGIC := build/logic
+COSIM := build/cosim
 SAR_PORTS := clk rst_n start sel comp code0 code1 code2 code3 code4 code5 round cal_en done
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all synth logic pytest signoff typical test setup clean
+.PHONY: all synth cosim logic pytest signoff typical test setup clean
 
-all: synth
+all: synth cosim
 
 # Python packages that the measurements import
 setup:
@@ -30,6 +31,13 @@ $(SYNTH)/trim_sar.sp: $(SYNTH)/trim_sar.json scripts/netlist_to_spice.py
 
 synth: $(SYNTH)/trim_sar.sp
 
+# Trim logic for co-simulation in the whole-IP benches
+$(COSIM)/trim_sar.vvp: rtl/trim_sar.sv benches/trim_sar_cosim.sv
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ benches/trim_sar_cosim.sv rtl/trim_sar.sv
+
+cosim: $(COSIM)/trim_sar.vvp
+
 # Logic benches in Icarus, on the RTL and on the mapped netlist
 logic: $(SYNTH)/trim_sar.json
 	@mkdir -p $(LOGIC)
@@ -45,17 +53,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole
-signoff: synth
+signoff: synth cosim
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # The whole IP at the typical corner
-typical: synth
+typical: synth cosim
 	signoff sim signoff/originbias.toml system --corner tt
 
-test: setup synth logic pytest signoff
+test: setup synth cosim logic pytest signoff
 
 clean:
 	rm -rf build

@@ -13,6 +13,10 @@
 
 .include harness.inc
 
+* device under test
+Xdut vs1 vs2 vddl 0 sel clk rst_n start done code0 code1 code2 code3 code4 code5
++ iout0 iout1 iout2 iout3 iout4 iout5 ical vref originbias_cosim
+
 * vs1 held at the crossing level, vs2 swept across it at 0.1 V/us and back
 Vvs1 vs1_source 0 pwl(0 0 {tramp} {vcross})
 Rvs1 vs1_source vs1 2

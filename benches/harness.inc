@@ -1,9 +1,6 @@
 * originbias harness
 .include ../circuits/originbias.sp
-
-* device under test
-Xdut vs1 vs2 vddl 0 sel clk rst_n start done code0 code1 code2 code3 code4 code5
-+ iout0 iout1 iout2 iout3 iout4 iout5 ical vref originbias
+.include logic_cosim.inc
 
 * logic supply
 Vvddl vddl_source 0 pwl(0 0 5u {vddl})
@@ -18,8 +15,9 @@ Vsel sel_source 0 pwl(0 {sel_first * vddl} {tsel} {sel_first * vddl} {tsel + 5n}
 Rsel sel_source sel 1k
 
 * calibration clock
-* Stop the clock a few cycles after done, as the radio may, to keep the run short.
-Vclk clk_source 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u {clock_cycles})
+* Start the clock once vddl and reset are settled, as the radio's oscillator does, and stop it a few
+* cycles after done to keep the run short.
+Vclk clk_source 0 pulse(0 {vddl} 6.5u 2n 2n 498n 1u {clock_cycles})
 Rclk clk_source clk 100
 
 * logic pin loads

@@ -11,6 +11,10 @@
 
 .include harness.inc
 
+* device under test
+Xdut vs1 vs2 vddl 0 sel clk rst_n start done code0 code1 code2 code3 code4 code5
++ iout0 iout1 iout2 iout3 iout4 iout5 ical vref originbias_cosim
+
 * both sources from 0 V together, vs1 the higher
 Vvs1 vs1_source 0 pwl(0 0 {tramp} {vdd})
 Rvs1 vs1_source vs1 2

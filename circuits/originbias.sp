@@ -2,18 +2,28 @@
 .subckt originbias vs1 vs2 vddl vss sel clk rst_n start done code0 code1 code2 code3 code4 code5
 + iout0 iout1 iout2 iout3 iout4 iout5 ical vref
 
+* analog core
+Xcore vs1 vs2 vddl vss sel clock comp code0 code1 code2 code3 code4 code5 round cal_en
++ iout0 iout1 iout2 iout3 iout4 iout5 ical vref originbias_core
+
+* clock buffer
+* Buffer the pin's clock, because slow edges straight into the flip-flops race their hold time.
+Xclock clock clk vddl vss sg13g2_buf_4
+Xwire_clock clock vss cparasitic c=20f
+
+* trim logic
+Xlogic clock rst_n start sel comp code0 code1 code2 code3 code4 code5 round cal_en done vddl vss trim_sar
+.ends originbias
+
+* Everything but the trim logic and its clock buffer
+.subckt originbias_core vs1 vs2 vddl vss sel clock comp code0 code1 code2 code3 code4 code5 round cal_en
++ iout0 iout1 iout2 iout3 iout4 iout5 ical vref
+
 * supply multiplexer
 Xmux vs1 vs2 sel vddl vdda vwell vss supply_mux
 
 * reference
 Xreference vdda pbias pcasc vss reference
-
-* clock buffer
-* Buffer the pin's clock, because slow edges straight into the flip-flops race their hold time.
-Xclock clock clk vddl vss sg13g2_buf_4
-
-* trim logic
-Xlogic clock rst_n start sel comp code0 code1 code2 code3 code4 code5 round cal_en done vddl vss trim_sar
 
 * code shifters
 Xshift0 code0 b0 b0n vdda vddl vss level_shifter
@@ -44,6 +54,5 @@ Xwire_itrim itrim vss cparasitic c=40f
 Xwire_ical ical vss cparasitic c=60f
 Xwire_vref vref vss cparasitic c=40f
 Xwire_comp comp vss cparasitic c=10f
-Xwire_clock clock vss cparasitic c=20f
 Xwire_cal cal_high vss cparasitic c=20f
-.ends originbias
+.ends originbias_core

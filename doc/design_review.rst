@@ -88,8 +88,8 @@ First review
        the latch supply at the slow corner.
      - medium
      - The preamplifier's loads set its output common mode to 0.6 to 0.8 V.
-     - project rows preamp_cm_low, preamp_cm_high and decide_time on the
-       ``comparator`` bench at every corner.
+     - project rows comparator_common_mode, comparator_headroom and
+       comparator_decision on the ``comparator`` bench at every corner.
    * - 9
      - The CPU estimate of a system run was optimistic.
      - low
@@ -114,8 +114,10 @@ Second review
        stronger and a shifter could stick.
      - high
      - Every shifter must flip both ways at 3.6 V, vddl 1.08 V, ss, -40 C.
-     - project rows shifter_rise_high and shifter_fall_high on the
-       ``shifter`` bench, and the crossing bench's cal_err_pct.
+     - project rows shifter_flip_high_rise and shifter_flip_high_fall on the
+       ``shifter`` bench at the slow corner with vdda at 3.6 V. *open*: the
+       crossing and ramp benches do not yet hold their calibrated outputs to
+       10 uA within 4%.
    * - 11
      - With unequal ramps the selected source can still be below the
        reference's start-up when the first bit is decided.

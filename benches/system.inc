@@ -1,0 +1,31 @@
+* originbias system stimulus
+.param vref_v=0.6
+.param vs2_final=2.9
+.param tramp=10u
+.param tstart={tramp * 2.2 / max(vdd, vs2_final)}
+.param tsel={tstart + 57u}
+.param tstop={tsel + 15u}
+.param clock_cycles={ceil((tstart + 52u) / 1u)}
+.param sel_first=0
+.param sel_last=1
+
+* sources from 0 V, vs1 at the corner's supply
+Vvs1 vs1_source 0 pwl(0 0 {tramp} {vdd})
+Rvs1 vs1_source vs1 2
+Vvs2 vs2_source 0 pwl(0 0 {tramp} {vs2_final})
+Rvs2 vs2_source vs2 2
+
+.options method=gear reltol=1e-3
+.tran 0.2u {tstop}
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(vs1_source) v(vs2_source) v(vddl) v(start) v(done) v(sel) v(vref_source)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vvs1) i(vvs2) i(vvddl)
+run
+wrdata system.txt v(vs1_source) v(vs2_source) v(vddl) v(start) v(done) v(sel) v(vref_source)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vvs1) i(vvs2) i(vvddl)
+.endc
