@@ -9,6 +9,7 @@
 .param sel_first={sel}
 .param sel_last={sel}
 .param tsel={tstop}
+.param tback={tstop + 1u}
 .param vref_v=0.6
 
 .include harness.inc

@@ -11,7 +11,8 @@ Vrst rst_source 0 pwl(0 0 6u 0 6.005u {vddl})
 Rrst rst_source rst_n 1k
 Vstart start_source 0 pwl(0 0 {tstart} 0 {tstart + 5n} {vddl})
 Rstart start_source start 1k
-Vsel sel_source 0 pwl(0 {sel_first * vddl} {tsel} {sel_first * vddl} {tsel + 5n} {sel_last * vddl})
+Vsel sel_source 0 pwl(0 {sel_first * vddl} {tsel} {sel_first * vddl} {tsel + 5n} {sel_last * vddl}
++ {tback} {sel_last * vddl} {tback + 5n} {sel_first * vddl})
 Rsel sel_source sel 1k
 
 * calibration clock

@@ -7,6 +7,7 @@
 .param sel_first=0
 .param sel_last=0
 .param tsel={tstop}
+.param tback={tstop + 1u}
 .param vref_v=0.6
 
 .include harness.inc

@@ -3,9 +3,13 @@
 .param vs2_final=2.9
 .param tramp=10u
 .param tstart={tramp * 2.2 / max(vdd, vs2_final)}
-.param tsel={tstart + 57u}
-.param tstop={tsel + 15u}
-.param clock_cycles={ceil((tstart + 52u) / 1u)}
+.param sel_delay=57u
+.param sel_return=0
+.param tsel={tstart + sel_delay}
+.param tback={sel_return ? tsel + 8u : tsel + 1}
+.param tdone={sel_delay < 52u ? tsel + 52u : tstart + 52u}
+.param tstop={max(tdone + 8u, tsel + 15u + 8u * sel_return)}
+.param clock_cycles={ceil(tdone / 1u)}
 .param sel_first=0
 .param sel_last=1
 

@@ -17,7 +17,7 @@ XMMC itrim vcasn master vss sg13_hv_nmos w=40u l=4u ng=1 m=1
 * 213 kOhm with about 9.4 pF of cmim and leg gates gives 2 us
 XRF itrim gate vss rppd w=0.5u l=410u b=0
 * 1 pF beside 8.4 pF of leg gates, so the master pole stays below 200 ns while bypassed
-* Feed the cmim through one square of rppd, because its 55 mOhm internal resistor alone stalls the transient.
+* one square of rppd in series, 0.3 ns beside the 200 ns pole
 XRCF gate gatecap vss rppd w=2u l=2u b=0
 XCF gatecap vss cap_cmim w=26u l=26u
 * bypass while calibrating

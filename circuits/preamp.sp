@@ -25,7 +25,7 @@ XRL2 outn middle vss rppd w=0.5u l=500u b=0
 
 * output filter
 * Slow the outputs to about 100 ns, so the latch kick reaching ical through the pair stays small.
-* Feed each cmim through one square of rppd, as in the fan-out filter.
+* one square of rppd in series with each, 0.1 ns beside the 100 ns pole
 XRCO1 outp outpcap vss rppd w=2u l=2u b=0
 XCO1 outpcap vss cap_cmim w=15u l=15u
 XRCO2 outn outncap vss rppd w=2u l=2u b=0

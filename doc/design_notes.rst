@@ -83,3 +83,66 @@ Logic at transistor level is slow
    therefore stop the calibration clock a few cycles after done, as the
    radio may, so that the supply changeover and the crossing sweep run with
    static logic.
+
+Two ports on one net
+   Synthesis found that round and done always carry the same value and left
+   both ports on one net. The SPICE subcircuit then named only one of them,
+   so the other floated in the system bench. The synthesis script now
+   buffers every port that shares a net with another, and the netlist
+   converter refuses a netlist in which two ports share a net.
+
+The kit's flip-flops stop ngspice
+   Every whole-IP run with ``trim_sar`` as kit cells stopped with "timestep
+   too small" at a clock or reset edge, a few microseconds into the run. A
+   20-stage shift register of sg13g2_dfrbpq_1 shows the same stop, and so do
+   the other flip-flops of the library. A copy of the PSP103 source, compiled
+   here with a probe for diagnosis, showed the cause. The model has no
+   voltage limiting, so a Newton step at a fast edge can carry a node to
+   thousands of volts. Past about 1e6 V the junction model takes the square
+   root of a negative number and returns NaN. ngspice then retries the
+   shorter step from the diverged iterate rather than from the last accepted
+   point, so every retry fails. No tolerance, integration method, gmin,
+   rshunt, cshunt, step limit or solver setting made the logic run
+   reliably. The whole-IP benches now run the trim logic as its RTL in
+   Icarus through d_cosim (``benches/logic_cosim.inc``), and kit buffers
+   drive the analog blocks from it. The transistor-level run stays in the
+   configuration as the row function_cells_tt, on the pending list.
+
+The same stop in the analog blocks
+   With the logic co-simulated, the whole-IP runs still stop at times,
+   mostly while vddl and the sources ramp. A probe run showed the first
+   diverging devices in the comparator's output latch while vddl was near
+   0.5 V, where a symmetric latch passes its bifurcation. Coupling one side
+   of each latch to vddl moved the stops elsewhere rather than removing
+   them, so it was taken out. Which runs stop depends on the netlist and the
+   corner in a way that no setting controlled. ngspice is deterministic, so
+   a given netlist stops or runs the same way each time. The rows whose runs
+   stop are on the pending list with the time of the stop.
+
+Co-simulated reset never seen
+   The RTL's asynchronous reset acts on a falling edge, and the reset pin is
+   already low when a run begins. At the fast corner, where start comes
+   before the first clock edge, the search never began. The co-simulation
+   wrapper now presents one falling reset edge at 1 ns, as the flip-flops'
+   level-sensitive reset would see at power-up.
+
+Time reversal in the co-simulation
+   With a 1 ps time precision the Icarus shim reported "time reversal" when
+   ngspice rejected a step a few picoseconds after a logic event. A 1 ns
+   precision keeps the logic's time behind ngspice's, and the clock period
+   of 1 us needs no finer step.
+
+Clock running before vddl
+   The first co-simulated runs clocked the latch while vddl was still
+   ramping, and undefined logic outputs reached the shifters. The benches now
+   start the clock at 6.5 us, once vddl and reset are settled, as the radio's
+   oscillator does.
+
+Changeover
+----------
+
+Wide changeover at the slow corner
+   Moving sel between 3.6 V and 2.2 V and back at the slow corner moved the
+   outputs by 7.5% against the 5% limit (system bench, row changeover_wide).
+   The bias coupling and the fan-out filter were budgeted for a 0.7 V step.
+   This is still open and on the pending list.
