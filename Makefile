@@ -15,7 +15,7 @@ all: synth cosim
 
 # Python packages that the measurements import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 # Trim logic as kit cells
 $(SYNTH)/typ.lib: $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib

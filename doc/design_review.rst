@@ -111,32 +111,39 @@ Second review
    * - 10
      - The level shifters were proven to flip only at 2.2 V. At 3.6 V with
        vddl 1.08 V, ss and -40 C the cross-coupled PMOS is about 2.4 times
-       stronger and a shifter could stick.
+       stronger and a shifter could stick. The crossing bench judged outputs
+       only against their own calibrated value, so a stuck DAC bit passed.
      - high
      - Every shifter must flip both ways at 3.6 V, vddl 1.08 V, ss, -40 C.
-     - project rows shifter_flip_high_rise and shifter_flip_high_fall on the
-       ``shifter`` bench at the slow corner with vdda at 3.6 V. *open*: the
-       crossing and ramp benches do not yet hold their calibrated outputs to
+       The crossing and ramp benches also hold the calibrated outputs to
        10 uA within 4%.
+     - project rows shifter_flip_high_rise and shifter_flip_high_fall on the
+       ``shifter`` bench at the slow corner with vdda at 3.6 V (met, 1.9 ns
+       and 0.7 ns). Project rows crossing_calibrated and ramp_calibrated,
+       *open* while those runs stop in ngspice.
    * - 11
      - With unequal ramps the selected source can still be below the
-       reference's start-up when the first bit is decided.
+       reference's start-up when the first bit is decided, and the outputs
+       end near 16.8 uA.
      - high
      - sel must select the higher source from power-up until done rises
        (Ports, in the README).
-     - *open*: ramp cases with unequal ramps in both orders are not built yet.
+     - *open*: ramp cases with unequal ramps in both orders are not built
+       yet.
    * - 12
-     - A changeover during calibration disturbs the bit decisions while the
+     - A changeover during calibration disturbs a bit decision while the
        filter is bypassed, and the search has no redundancy.
      - high
      - ``trim_sar`` synchronises sel and restarts the search at mid-scale when
        sel moves before done.
-     - the logic bench's restart case. *open*: a system case with sel moving
-       just before a decision is not built yet.
+     - the logic bench's restart case, and the project row
+       search_changeover_tt, which moves sel 0.1 us before the third bit
+       decision. *open* while that run stops in ngspice.
    * - 13
      - The changeover is budgeted for 0.7 V, but the sources allow a 1.4 V
        step from 3.6 V to 2.2 V.
      - medium
-     - The changeover budget covers a 1.4 V step.
-     - *open*: project rows stepping 3.6 V to 2.2 V and back at the slow and
-       fast corners are not built yet.
+     - The bias coupling and the fan-out filter must be budgeted for a
+       1.4 V step.
+     - project row changeover_wide, 3.6 V to 2.2 V and back at the slow and
+       fast corners. *open*: 7.5% at the slow corner against 5%.

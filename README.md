@@ -84,6 +84,24 @@ LSB, and cal_en falls. done rises 47 cycles after start.
 `circuits/trim_dac.sp` is typed out by `scripts/write_trim_dac.py`, since its
 101 unit devices are regular. Every other circuit is written by hand.
 
+## Logic in the whole-IP benches
+
+The product top level, `originbias` in `circuits/originbias.sp`, holds the
+analog core (`originbias_core`), the clock buffer and `trim_sar` as kit
+standard cells. With the kit's flip-flops, ngspice stops at a clock edge
+with a NaN from the PSP model (see the design notes), so the system,
+crossing and ramp benches use `originbias_cosim` from
+`benches/logic_cosim.inc` instead. It is the same analog core and clock
+buffer, with `trim_sar` run as its RTL in Icarus through d_cosim, and kit
+buffers between the logic and the analog blocks. The bench
+`system_cells` keeps the transistor-level logic in the configuration, as the
+pending row function_cells_tt.
+
+The whole-IP runs can also stop in the analog blocks, mostly while the
+sources and vddl ramp. ngspice is deterministic, so a given netlist stops or
+runs the same way every time. The rows whose runs stop are on the pending
+list.
+
 ## Tools
 
 You need these on the machine:
@@ -94,7 +112,8 @@ You need these on the machine:
 | Yosys with read_slang | synthesis of `trim_sar` to sg13g2_stdcell |
 | Icarus Verilog | the logic bench and reset test |
 | signoff | the project's sign-off command |
-| Python 3 with numpy, scipy, pytest and matplotlib | measurements and their tests |
+| Icarus Verilog with libvvp, and ngspice's d_cosim (ivlng) | the trim logic in the whole-IP benches |
+| Python 3 with numpy and pytest | measurements and their tests |
 
 signoff is the sign-off of this project. It runs every bench at the typical,
 slow and fast corners, with fixed-seed mismatch where a row asks for it, and
@@ -107,6 +126,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list in
 | Command | What it does |
 |---|---|
 | `make synth` | synthesises `trim_sar` and writes it as a SPICE subcircuit of kit cells in build/synth |
+| `make cosim` | compiles `trim_sar` for co-simulation in build/cosim |
 | `make typical` | runs the system bench at the typical corner through `signoff sim` and prints the calibrated currents, the code and the changeover |
 | `make logic` | runs the trim logic bench on the RTL and on the mapped netlist in Icarus |
 | `make test` | installs the Python packages, builds, runs pytest and runs `signoff run` on every configuration |
