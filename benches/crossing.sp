@@ -24,8 +24,11 @@ Rvs1 vs1_source vs1 2
 Vvs2 vs2_source 0 pwl(0 0 {tramp} 2.2 {tsweep} 2.2 {tsweep + 14u} 3.6 {tsweep + 28u} 2.2)
 Rvs2 vs2_source vs2 2
 
-.options method=gear reltol=1e-3
-.tran 0.2u {tstop}
+* Hold reltol at 1e-4 and cap the step at 20 ns. Looser settings let a
+* Newton step run away in the multiplexer's weak loops during the ramp,
+* or in a regenerating latch at a clock edge (design notes).
+.options method=gear reltol=1e-4 klu
+.tran 0.2u {tstop} 0 20n
 
 .control
 set wr_vecnames

@@ -1,11 +1,21 @@
 * originbias ramp bench
 .param tramp=10u
 .param vs2_final={max(vdd - 0.1, 2.2)}
-.param tstart={tramp * 2.2 / vdd}
-.param tstop={tstart + 70u}
+
+* ramp order, 0 for both together, 1 for vs1 fast and vs2 over 100 us,
+* 2 for vs1 over 100 us and vs2 fast
+.param order=0
+.param tramp1={tramp + (order == 2 ? 100u - tramp : 0)}
+.param tramp2={tramp + (order == 1 ? 100u - tramp : 0)}
+
+* Select the source that is higher while the search runs, as the port rule asks
+.param sel_first={order == 2 ? 1 : 0}
+.param sel_last={sel_first}
+
+* start when the higher source passes 2.2 V
+.param tstart={order == 2 ? tramp2 * 2.2 / vs2_final : tramp1 * 2.2 / vdd}
+.param tstop={max(tstart + 70u, max(tramp1, tramp2) + 10u)}
 .param clock_cycles={ceil((tstart + 52u) / 1u)}
-.param sel_first=0
-.param sel_last=0
 .param tsel={tstop}
 .param tback={tstop + 1u}
 .param vref_v=0.6
@@ -16,14 +26,17 @@
 Xdut vs1 vs2 vddl 0 sel clk rst_n start done code0 code1 code2 code3 code4 code5
 + iout0 iout1 iout2 iout3 iout4 iout5 ical vref originbias_cosim
 
-* both sources from 0 V together, vs1 the higher
-Vvs1 vs1_source 0 pwl(0 0 {tramp} {vdd})
+* both sources from 0 V, vs1 the higher once both are up
+Vvs1 vs1_source 0 pwl(0 0 {tramp1} {vdd})
 Rvs1 vs1_source vs1 2
-Vvs2 vs2_source 0 pwl(0 0 {tramp} {vs2_final})
+Vvs2 vs2_source 0 pwl(0 0 {tramp2} {vs2_final})
 Rvs2 vs2_source vs2 2
 
-.options method=gear reltol=1e-3
-.tran 0.2u {tstop}
+* Hold reltol at 1e-4 and cap the step at 20 ns. Looser settings let a
+* Newton step run away in the multiplexer's weak loops during the ramp,
+* or in a regenerating latch at a clock edge (design notes).
+.options method=gear reltol=1e-4 klu
+.tran 0.2u {tstop} 0 20n
 
 .control
 set wr_vecnames

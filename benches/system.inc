@@ -3,12 +3,12 @@
 .param vs2_final=2.9
 .param tramp=10u
 .param tstart={tramp * 2.2 / max(vdd, vs2_final)}
-.param sel_delay=57u
+.param sel_delay=55u
 .param sel_return=0
 .param tsel={tstart + sel_delay}
 .param tback={sel_return ? tsel + 8u : tsel + 1}
 .param tdone={sel_delay < 52u ? tsel + 52u : tstart + 52u}
-.param tstop={max(tdone + 8u, tsel + 15u + 8u * sel_return)}
+.param tstop={max(tdone + 8u, tsel + 10u + 8u * sel_return)}
 .param clock_cycles={ceil(tdone / 1u)}
 .param sel_first=0
 .param sel_last=1
@@ -19,8 +19,11 @@ Rvs1 vs1_source vs1 2
 Vvs2 vs2_source 0 pwl(0 0 {tramp} {vs2_final})
 Rvs2 vs2_source vs2 2
 
-.options method=gear reltol=1e-3
-.tran 0.2u {tstop}
+* Hold reltol at 1e-4 and cap the step at 20 ns. Looser settings let a
+* Newton step run away in the multiplexer's weak loops during the ramp,
+* or in a regenerating latch at a clock edge (design notes).
+.options method=gear reltol=1e-4 klu
+.tran 0.2u {tstop} 0 20n
 
 .control
 set wr_vecnames

@@ -59,8 +59,10 @@ XCS sense vdda cap_cmim w=8u l=8u                               $ 0.1 pF
 XCR release vss cap_cmim w=12u l=12u                            $ 0.2 pF, above the gate coupling of MSU
 
 * gate biases ride on vdda
-XCP pbias vdda cap_cmim w=30u l=30u                             $ 1.35 pF
-XCC pcasc vdda cap_cmim w=30u l=30u                             $ 1.35 pF
+* 7.35 pF each against the gate charge of the PMOS units, which holds a
+* 1.4 V changeover step to about 20 mV on the gate-source voltage
+XCP pbias vdda cap_cmim w=70u l=70u
+XCC pcasc vdda cap_cmim w=70u l=70u
 
 * wire loads
 XW1 ngate vss cparasitic c=20f

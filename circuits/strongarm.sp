@@ -28,18 +28,24 @@ XPR4 right clock vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 
 * output latch
 * NAND pair, so comp holds while both latch outputs sit high during reset
-XPA1 comp outleft vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XPA2 comp compn vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XNA1 comp outleft nandleft vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XNA2 nandleft compn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XPB1 compn outright vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XPB2 compn comp vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XNB1 compn outright nandright vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XNB2 nandright comp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* 0.5 um long, so that it regenerates in nanoseconds, which ngspice's time
+* step resolves (design notes). The decision slot is 1.5 us.
+XPA1 comp outleft vddl vddl sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+XPA2 comp compn vddl vddl sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+XNA1 comp outleft nandleft vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XNA2 nandleft compn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XPB1 compn outright vddl vddl sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+XPB2 compn comp vddl vddl sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+XNB1 compn outright nandright vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XNB2 nandright comp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 
 * wire loads
 XCP1 clock vss cparasitic c=5f
-XCP2 outleft vss cparasitic c=2f
-XCP3 outright vss cparasitic c=2f
-XCP4 comp vss cparasitic c=2f
+
+* Load the latch outputs and the output latch with 10 fF each, which
+* slows their regeneration for the same reason.
+XCP2 outleft vss cparasitic c=10f
+XCP3 outright vss cparasitic c=10f
+XCP4 comp vss cparasitic c=10f
+XCP5 compn vss cparasitic c=10f
 .ends strongarm

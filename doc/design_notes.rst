@@ -109,15 +109,35 @@ The kit's flip-flops stop ngspice
    configuration as the row function_cells_tt, on the pending list.
 
 The same stop in the analog blocks
-   With the logic co-simulated, the whole-IP runs still stop at times,
-   mostly while vddl and the sources ramp. A probe run showed the first
-   diverging devices in the comparator's output latch while vddl was near
-   0.5 V, where a symmetric latch passes its bifurcation. Coupling one side
-   of each latch to vddl moved the stops elsewhere rather than removing
-   them, so it was taken out. Which runs stop depends on the netlist and the
-   corner in a way that no setting controlled. ngspice is deterministic, so
-   a given netlist stops or runs the same way each time. The rows whose runs
-   stop are on the pending list with the time of the stop.
+   With the logic co-simulated, the whole-IP runs still stopped at times,
+   in two places. Probe runs with the PSP103 copy named the first diverging
+   devices. While the sources and vddl ramp, the multiplexer's loops run in
+   weak inversion, and with steps of 0.2 us a Newton step carried their
+   nodes to tens of volts. At the clock edges the comparator's output latch
+   and the level shifters regenerate in tens of picoseconds, while ngspice
+   took much longer steps. A Newton step then crossed a point where the
+   regenerative gain cancels the capacitive term, and the next iterate was
+   hundreds of volts away. The whole-IP benches now run at reltol 1e-4 with
+   the step capped at 20 ns. The strongarm's output latch is 0.5 um long,
+   and its outputs and the latch outputs carry 10 fF, so that they
+   regenerate in nanoseconds, which the time step resolves. The decision
+   slot is 1.5 us, so the slower output latch costs nothing. Eight runs
+   that had stopped (system at slow, five mismatch samples, a crossing run
+   and the search changeover run) all completed with the tolerance and the
+   step cap in local runs, and so did the slow runs that still stopped at a
+   latch decision once the output latch was longer. The step cap alone,
+   the loads alone, a 50 ns cap, reltol 2e-4, chgtol 1e-16, rshunt and a
+   shorter bias chain each moved the stops rather than removing them. The
+   tighter tolerance costs run time, so the benches use the KLU solver and
+   the system bench ends 10 us after its changeover.
+
+A slow regenerative pair that lost the decision
+   Making the strongarm's regenerative pair 1 um long, to slow it for the
+   same reason, broke the comparator bench at typical and one more corner.
+   With the slow pair, the input pair discharged both internal nodes to
+   ground before regeneration began, so the input's sign was lost and the
+   latch resolved the wrong way. The pair went back to 0.13 um, and only
+   the output latch is longer.
 
 Co-simulated reset never seen
    The RTL's asynchronous reset acts on a falling edge, and the reset pin is
@@ -142,7 +162,26 @@ Changeover
 ----------
 
 Wide changeover at the slow corner
-   Moving sel between 3.6 V and 2.2 V and back at the slow corner moved the
-   outputs by 7.5% against the 5% limit (system bench, row changeover_wide).
-   The bias coupling and the fan-out filter were budgeted for a 0.7 V step.
-   This is still open and on the pending list.
+   Moving sel between 3.6 V and 2.2 V and back moved the outputs by 7.5% at
+   the slow corner and 5.5% at typical, against the 5% limit (system bench,
+   row changeover_wide). The excursion was not the 2 us fan-out filter
+   passing a fast spike. It peaked 1.5 us after the step and took 8 us to
+   recover, and a probe run showed why. The gate charge of the PMOS units
+   on pbias and pcasc pulled both gates away from vdda by 40 mV and 90 mV
+   at the step, and the reference loop restored them only over
+   microseconds. The bypass capacitors from pbias and pcasc to vdda grew
+   from 1.35 pF to 7.35 pF each. This cuts the pull to 19 mV and 26 mV.
+   The typical run now moves 3.9% and the fast run 3.2%, but the slow run
+   still moves 5.07% (local sign-off run). Three attempts are recorded.
+
+   1. Bypass capacitors of 7.35 pF, kept: 7.5% to 5.07% at the slow corner.
+   2. A four times longer fan-out filter, dropped: the calibrated error
+      rose to 4.4%, as the filter had not settled when the calibration
+      window opened.
+   3. Bypass capacitors of 10.8 pF, dropped: 4.99% at the slow corner, but
+      the reference's start from zero took 18.9 us of its 20 us at the slow
+      corner, and the start-up 16.1 us.
+
+   The rest of the excursion is the slow recovery of pcasc and of the
+   fan-out's cascode bias. The row stays on the pending list with its
+   figure.
