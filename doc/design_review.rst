@@ -118,9 +118,9 @@ Second review
        The crossing and ramp benches also hold the calibrated outputs to
        10 uA within 4%.
      - project rows shifter_flip_high_rise and shifter_flip_high_fall on the
-       ``shifter`` bench at the slow corner with vdda at 3.6 V (met, 1.9 ns
-       and 0.7 ns). Project rows crossing_calibrated and ramp_calibrated,
-       *open* while those runs stop in ngspice.
+       ``shifter`` bench at the slow corner with vdda at 3.6 V, and project
+       rows crossing_calibrated and ramp_calibrated at every corner. The
+       README's results table gives their figures.
    * - 11
      - With unequal ramps the selected source can still be below the
        reference's start-up when the first bit is decided, and the outputs
@@ -128,8 +128,9 @@ Second review
      - high
      - sel must select the higher source from power-up until done rises
        (Ports, in the README).
-     - *open*: ramp cases with unequal ramps in both orders are not built
-       yet.
+     - project row unequal_ramps on the ``ramp`` bench, one source on a
+       10 us ramp and the other on 100 us in both orders, with sel on the
+       higher source, held to 10 uA within 4% at every corner.
    * - 12
      - A changeover during calibration disturbs a bit decision while the
        filter is bypassed, and the search has no redundancy.
@@ -138,12 +139,13 @@ Second review
        sel moves before done.
      - the logic bench's restart case, and the project row
        search_changeover_tt, which moves sel 0.1 us before the third bit
-       decision. *open* while that run stops in ngspice.
+       decision at the typical corner.
    * - 13
      - The changeover is budgeted for 0.7 V, but the sources allow a 1.4 V
        step from 3.6 V to 2.2 V.
      - medium
-     - The bias coupling and the fan-out filter must be budgeted for a
-       1.4 V step.
+     - The bias coupling must be budgeted for a 1.4 V step. The bypass
+       capacitors of pbias and pcasc grew from 1.35 pF to 7.35 pF.
      - project row changeover_wide, 3.6 V to 2.2 V and back at the slow and
-       fast corners. *open*: 7.5% at the slow corner against 5%.
+       fast corners. *open*: the slow corner still moves the outputs by
+       just over 5% (design notes).

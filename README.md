@@ -25,7 +25,54 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with estimated wire loads and
+junction areas, in a local `signoff run signoff/originbias.toml` on the
+commit that adds this table. The trim logic runs as its RTL through d_cosim
+in the whole-IP benches (see "Logic in the whole-IP benches"). "Worst" is the
+worst figure over the corners that the row asks for. A row marked *open* is
+on the pending list in `signoff/pending`.
+
+| Row | Bench | Limit | Worst | Where | Status |
+|---|---|---|---|---|---|
+| function_tt | system | at most 4% | 0.66% | tt | met |
+| function | system | at most 4% | 2.04% | fast | met |
+| calibrated | system, 8 mismatch samples a corner | at most 4% | 3.47% | fast sample 2 | *open*, 3 of 24 runs stop |
+| changeover_tt | system | at most 5% | 0.70% | tt | met |
+| changeover | system | at most 5% | 3.36% | slow | met |
+| changeover_wide | system, 3.6 V to 2.2 V and back | at most 5% | 5.07% | slow | *open*, missed |
+| search_changeover_tt | system, sel moves before the third bit | at most 4% | 0.66% | tt | met |
+| midcode_tt | system, target between codes 31 and 32 | at most 4% | 0.69% | tt | met |
+| quiescent | system | at most 60 uA | 23.6 uA | tt | met |
+| uncalibrated | system | no limit | 16.2% | tt | measured |
+| ramp | ramp | at most 100 us | 52.3 us | slow, 100 us ramp | *open*, 1 of 6 runs stops |
+| ramp_calibrated | ramp | at most 4% | 2.04% | fast | *open*, 1 of 6 runs stops |
+| unequal_ramps | ramp, 10 us and 100 us in both orders | at most 4% | 2.06% | fast | *open*, 2 of 6 runs stop |
+| crossing | crossing | at most 5% | 3.48% | slow, sel 1 | *open*, 4 of 18 runs stop |
+| crossing_code | crossing | no change | 0 | all | *open*, 4 of 18 runs stop |
+| crossing_calibrated | crossing | at most 4% | 2.10% | fast | *open*, 4 of 18 runs stop |
+| function_cells_tt | system_cells, logic as kit cells | at most 4% | none | tt | *open*, the run stops |
+| well | well | at most 250 mV | 28.0 mV | fast | met |
+| output_regulation | outreg | at most 2% | 0.14% | fast | met |
+| startup | startup | at most 20 us | 11.9 us | slow | met |
+| reference_zero_start | startup | at most 20 us | 14.8 us | slow | met |
+| reference_line | startup | at most 1%/V | 0.05%/V | fast | met |
+| trim_step | dac | at most 1.5% | 1.46% | slow | met |
+| trim_range_low, trim_range_high | dac | at least 45% | 45.98% | slow, fast | met |
+| midscale_low, midscale_high | dac | 7.6 to 16.8 uA | 8.29 to 15.14 uA | slow, fast | met |
+| shifter_flip_high_rise, _fall | shifter, 3.6 V, vddl 1.08 V, -40 C | at most 50 ns | 1.93 ns | slow | met |
+| mux_bridge | muxramp | at most 2 uA | 0.96 uA | slow | met |
+| mux_off | muxramp, vddl absent | at most 0.1 uA | 0.003 uA | fast | met |
+| mux_bbm_gap | muxramp | at most 20 ns | 1.12 ns | slow | met |
+| comparator_decision | comparator | at most 200 ns | 2.44 ns | slow | met |
+| comparator_kickback | comparator | at most 0.9 mV | 0.37 mV | fast | met |
+| logic_bench, logic_reset | logic, Icarus | no failure | 0 | RTL and netlist | met |
+| model_agreement | model | at most 1.5% | none | | *open*, not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | flow | | none | | *open*, not built |
+
+The rows that the table leaves out (the rest of the multiplexer, shifter,
+DAC and comparator rows) are all met. A typical system run takes about
+179 CPU seconds on one thread, against a budget of 150, and is on the
+pending list.
 
 ## Ports
 
@@ -97,10 +144,12 @@ buffers between the logic and the analog blocks. The bench
 `system_cells` keeps the transistor-level logic in the configuration, as the
 pending row function_cells_tt.
 
-The whole-IP runs can also stop in the analog blocks, mostly while the
-sources and vddl ramp. ngspice is deterministic, so a given netlist stops or
-runs the same way every time. The rows whose runs stop are on the pending
-list.
+The kit's PSP model has no voltage limiting, so a Newton step can run away
+in a weak or regenerating loop, and ngspice then stops. The whole-IP benches
+run at reltol 1e-4 with the time step capped at 20 ns, which makes these
+stops rare but not absent. ngspice is deterministic, so a given netlist
+stops or runs the same way every time. The rows with runs that stop are on
+the pending list with the time of the stop.
 
 ## Tools
 
