@@ -181,3 +181,6 @@ SIGNOFF OPEN means that everything that failed is on the pending list in
 | `make test` | installs the Python packages, builds, runs pytest and runs `signoff run` on every configuration |
 
 The test command of the project is `make test`. CI runs it through `.ci/run`.
+
+A CI run on a clean clone, with an empty HOME, took 1176 s of wall time for
+`make test` on this machine's eight cores and ended SIGNOFF OPEN.
