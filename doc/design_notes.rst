@@ -45,6 +45,18 @@ DC sweeps that started from a transient
    now resets before its sweeps, gives every source a DC value and starts
    each sweep from the end far from the other source.
 
+Well assist on the wrong source during an unequal ramp
+   With vs1 on a 10 us ramp and vs2 on 100 us, 77 pC flowed back into vs2
+   between 3.2 and 5.4 us at the typical corner, 68 uA at the peak (ramp
+   bench, order 1). A local run that saved the multiplexer's nodes showed
+   the assist's decision, higher1 low and higher2 high, naming vs2 while
+   vs1 was at 1.0 to 1.6 V and vs2 at 0.1 V. The assist switch beside vs2
+   then tied the well to vs2, and vwell fell 0.2 V below vs1. The assist's
+   comparator draws its bias from vwell, and near 1 V it has too little to
+   decide. The fix is not made yet. The case is on the pending list as
+   ramp_backflow, and a row will judge it once the assist waits for its
+   bias.
+
 Reference and trim DAC
 ----------------------
 
