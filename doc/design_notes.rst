@@ -4,6 +4,11 @@ Design notes
 Each entry is a failure met while designing originbias, with its cause and
 the fix that the design now carries.
 
+Every figure in these notes comes from the schematic, with estimated wire
+loads, in ngspice runs of the bench that the note names. No layout or model
+exists yet. A "local run" is a run on this machine outside CI, either of the
+bench deck alone or of ``signoff run``.
+
 Supply multiplexer
 ------------------
 

@@ -6,6 +6,9 @@ second reading of the plan and the specification added four cases. Each
 finding below is a failing case that was worked by hand, with the fix that the
 design carries and the test or run that covers it. A case marked *open* is on
 the pending list in ``signoff/pending``.
+The figures in the failing cases are hand estimates from the plan, not
+simulation results. The README's results table gives the simulated figures
+of the rows named here, from the schematic.
 
 First review
 ------------
@@ -148,4 +151,4 @@ Second review
        capacitors of pbias and pcasc grew from 1.35 pF to 7.35 pF.
      - project row changeover_wide, 3.6 V to 2.2 V and back at the slow and
        fast corners. *open*: the slow corner still moves the outputs by
-       just over 5% (design notes).
+       5.07% (local sign-off run, schematic, design notes).

@@ -71,8 +71,8 @@ on the pending list in `signoff/pending`.
 
 The rows that the table leaves out (the rest of the multiplexer, shifter,
 DAC and comparator rows) are all met. A typical system run takes about
-179 CPU seconds on one thread, against a budget of 150, and is on the
-pending list.
+179 CPU seconds on one thread (a local run of the system bench at tt on the
+schematic), against a budget of 150, and is on the pending list.
 
 ## Ports
 
