@@ -3,9 +3,9 @@
 .param sel=0
 .param tramp=10u
 .param tstart={tramp * 2.2 / vcross}
-.param tsweep={tstart + 57u}
+.param tsweep={tstart + 62u}
 .param tstop={tsweep + 30u}
-.param clock_cycles={ceil((tstart + 52u) / 1u)}
+.param clock_cycles={ceil((tstart + 58u) / 1u)}
 .param sel_first={sel}
 .param sel_last={sel}
 .param tsel={tstop}
@@ -24,11 +24,7 @@ Rvs1 vs1_source vs1 2
 Vvs2 vs2_source 0 pwl(0 0 {tramp} 2.2 {tsweep} 2.2 {tsweep + 14u} 3.6 {tsweep + 28u} 2.2)
 Rvs2 vs2_source vs2 2
 
-* Hold reltol at 1e-4 and cap the step at 20 ns. Looser settings let a
-* Newton step run away in the multiplexer's weak loops during the ramp,
-* or in a regenerating latch at a clock edge (design notes).
-.options method=gear reltol=1e-4 klu
-.tran 0.2u {tstop} 0 20n
+.tran 0.2u {tstop} 0 {step_cap}
 
 .control
 set wr_vecnames

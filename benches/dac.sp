@@ -6,6 +6,8 @@ VSUP supply 0 PWL(0 0 10u {vdd-0.05})
 RSUP supply vdda 10
 
 * reference and DAC
+.include ../circuits/reference.sp
+.include ../circuits/trim_dac.sp
 X1 vdda pbias pcasc 0 reference
 X2 vdda pbias pcasc b0d b0nd b1d b1nd b2d b2nd b3d b3nd b4d b4nd b5d b5nd roundd roundnd itrim 0 trim_dac
 
@@ -57,8 +59,10 @@ RCASC cascode_bias cascode_gate 10k
 .save i(vmeas)
 
 .control
+* Cap the step at 50 ns. Without the blocks' wire loads the sweep stops at
+* tt and fast with a time step too small at vdda.
 echo "dac: code sweep"
-tran 100n 418u
+tran 100n 418u 0 50n
 linearize i(vmeas)
 let current = i(vmeas)
 
@@ -107,7 +111,7 @@ echo "dac: code sweep into 1.05 V"
 alterparam rmaster = 1e12
 alterparam rforce = 1
 reset
-tran 100n 288u
+tran 100n 288u 0 50n
 linearize i(vmeas)
 let current = i(vmeas)
 let iforced = vector(64)

@@ -2,6 +2,13 @@
 .include ../circuits/originbias.sp
 .include logic_cosim.inc
 
+* simulator settings
+* Hold reltol at 1e-4 and cap the step at 10 ns. Looser settings let a
+* Newton step run away in the multiplexer's weak loops during the ramp,
+* or in a regenerating latch at a clock edge (design notes).
+.options method=gear reltol=1e-4 klu
+.param step_cap=10n
+
 * logic supply
 Vvddl vddl_source 0 pwl(0 0 5u {vddl})
 Rvddl vddl_source vddl 1
@@ -18,7 +25,19 @@ Rsel sel_source sel 1k
 * calibration clock
 * Start the clock once vddl and reset are settled, as the radio's oscillator does, and stop it a few
 * cycles after done to keep the run short.
-Vclk clk_source 0 pulse(0 {vddl} 6.5u 2n 2n 498n 1u {clock_cycles})
+* Build each 5 ns edge from ten stacked 0.5 ns segments. The edge is the same straight ramp, but
+* its breakpoints keep ngspice's step near 50 ps while the clock buffer switches. A single step
+* across the switching let a Newton step run away at the latch decision (design notes).
+Vclk0 clock_part1 0 pulse(0 {vddl / 10} 6.5u 0.5n 0.5n 495n 1u {clock_cycles})
+Vclk1 clock_part2 clock_part1 pulse(0 {vddl / 10} {6.5u + 0.5n} 0.5n 0.5n 495n 1u {clock_cycles})
+Vclk2 clock_part3 clock_part2 pulse(0 {vddl / 10} {6.5u + 1n} 0.5n 0.5n 495n 1u {clock_cycles})
+Vclk3 clock_part4 clock_part3 pulse(0 {vddl / 10} {6.5u + 1.5n} 0.5n 0.5n 495n 1u {clock_cycles})
+Vclk4 clock_part5 clock_part4 pulse(0 {vddl / 10} {6.5u + 2n} 0.5n 0.5n 495n 1u {clock_cycles})
+Vclk5 clock_part6 clock_part5 pulse(0 {vddl / 10} {6.5u + 2.5n} 0.5n 0.5n 495n 1u {clock_cycles})
+Vclk6 clock_part7 clock_part6 pulse(0 {vddl / 10} {6.5u + 3n} 0.5n 0.5n 495n 1u {clock_cycles})
+Vclk7 clock_part8 clock_part7 pulse(0 {vddl / 10} {6.5u + 3.5n} 0.5n 0.5n 495n 1u {clock_cycles})
+Vclk8 clock_part9 clock_part8 pulse(0 {vddl / 10} {6.5u + 4n} 0.5n 0.5n 495n 1u {clock_cycles})
+Vclk9 clk_source clock_part9 pulse(0 {vddl / 10} {6.5u + 4.5n} 0.5n 0.5n 495n 1u {clock_cycles})
 Rclk clk_source clk 100
 
 * logic pin loads

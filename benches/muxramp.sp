@@ -1,4 +1,6 @@
 * multiplexer ramps, power-off, changeover and drop
+.include ../circuits/supply_mux.sp
+.include ../circuits/mux_well.sp
 
 .param rload = {vdd / 30u}
 .param rheavy = {vdd / 100u}
@@ -15,6 +17,7 @@ Rs2a s2a_gen s2a 2
 Vsela sela_gen 0 pwl(0 0 1u {vddl})
 Rsela sela_gen sela 1k
 Xramp s1a s2a sela vddl vddaa wella 0 supply_mux
+Xramp_well s1a s2a vddaa wella 0 supply_mux_well
 Rloada vddaa 0 {rload}
 Cloada vddaa 0 1p
 
@@ -26,6 +29,7 @@ Rs2b s2b_gen s2b 2
 Rvddlb vddlb 0 1k
 Rselb selb 0 1k
 Xoff s1b s2b selb vddlb vddab wellb 0 supply_mux
+Xoff_well s1b s2b vddab wellb 0 supply_mux_well
 Rloadb vddab 0 {rload}
 Cloadb vddab 0 1p
 
@@ -39,6 +43,7 @@ Rselc selc_gen selc 1k
 Vvddlc vddlc_gen 0 pwl(0 0 1u {vddl})
 Rvddlc vddlc_gen vddlc 2
 Xedge s1c s2c selc vddlc vddac wellc 0 supply_mux
+Xedge_well s1c s2c vddac wellc 0 supply_mux_well
 Rloadc vddac 0 {rload}
 Cloadc vddac 0 1p
 
@@ -49,10 +54,12 @@ Vs2d s2d_gen 0 pwl(0 0 2u 0 12u {vdd})
 Rs2d s2d_gen s2d 2
 Rseld seld 0 1k
 Xdrop1 s1d s2d seld vddl vddad1 welld1 0 supply_mux
+Xdrop1_well s1d s2d vddad1 welld1 0 supply_mux_well
 Rloadd1 vddad1 0 {rheavy}
 Rsele sele_gen sele 1k
 Vsele sele_gen 0 pwl(0 0 1u {vddl})
 Xdrop2 s1d s2d sele vddl vddad2 welld2 0 supply_mux
+Xdrop2_well s1d s2d vddad2 welld2 0 supply_mux_well
 Rloadd2 vddad2 0 {rheavy}
 
 .options method=gear reltol=1e-4 gmin=1e-12

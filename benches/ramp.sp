@@ -15,7 +15,7 @@
 * start when the higher source passes 2.2 V
 .param tstart={order == 2 ? tramp2 * 2.2 / vs2_final : tramp1 * 2.2 / vdd}
 .param tstop={max(tstart + 70u, max(tramp1, tramp2) + 10u)}
-.param clock_cycles={ceil((tstart + 52u) / 1u)}
+.param clock_cycles={ceil((tstart + 58u) / 1u)}
 .param tsel={tstop}
 .param tback={tstop + 1u}
 .param vref_v=0.6
@@ -32,11 +32,7 @@ Rvs1 vs1_source vs1 2
 Vvs2 vs2_source 0 pwl(0 0 {tramp2} {vs2_final})
 Rvs2 vs2_source vs2 2
 
-* Hold reltol at 1e-4 and cap the step at 20 ns. Looser settings let a
-* Newton step run away in the multiplexer's weak loops during the ramp,
-* or in a regenerating latch at a clock edge (design notes).
-.options method=gear reltol=1e-4 klu
-.tran 0.2u {tstop} 0 20n
+.tran 0.2u {tstop} 0 {step_cap}
 
 .control
 set wr_vecnames

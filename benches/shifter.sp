@@ -13,6 +13,7 @@ Rin in_gen in 200
 Cin in 0 5f
 
 * device under test
+.include ../circuits/level_shifter.sp
 Xdut in out outn vdda vddl 0 level_shifter
 
 * next stage, a steering switch gate

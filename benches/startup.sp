@@ -11,6 +11,7 @@ RGEN gen vdda 5
 VORIGIN origin 0 {min(2.2, vdd) - 1u}
 
 * reference under test
+.include ../circuits/reference.sp
 X1 vdda pbias pcasc 0 reference
 
 * load of the DAC units, cascodes and a few more gates

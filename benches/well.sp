@@ -1,4 +1,6 @@
 * common well in a dc sweep of both sources
+.include ../circuits/supply_mux.sp
+.include ../circuits/mux_well.sp
 
 * sources
 Vs1 vs1_gen 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -12,11 +14,16 @@ Rsel sel_gen sel 1k
 
 * device under test and its load of about 30 uA
 Xdut vs1 vs2 sel vddl vdda vwell 0 supply_mux
+Xdut_well vs1 vs2 vdda vwell 0 supply_mux_well
 Rload vdda 0 100k
 Cload vdda 0 10p
 
 * Keep the ngspice default gmin, which draws about 3 pA from the well.
-.options method=gear reltol=1e-4 gmin=1e-12
+* Allow 1000 Newton iterations for each operating point. With the default
+* 100, the first point of a sweep that starts on the other side of the
+* assist's decision can fail, and ngspice then falls back to a transient
+* operating point that leaves the well and the assist between states.
+.options method=gear reltol=1e-4 gmin=1e-12 itl1=1000
 .csparam vddl_level={vddl}
 
 .control

@@ -21,7 +21,20 @@ XRF itrim gate vss rppd w=0.5u l=410u b=0
 XRCF gate gatecap vss rppd w=2u l=2u b=0
 XCF gatecap vss cap_cmim w=26u l=26u
 * bypass while calibrating
-XMSW itrim cal_en gate vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XMSW itrim bypass gate vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+
+* bypass gate
+* Close the bypass at once but open it slowly after calibration. The seventh leg's drain falls
+* 0.36 V when its switch opens, and through the leg's gate capacitance that pulls the gate node
+* 12 mV low for 10 us unless the master still holds the node.
+XBU bypass cal_enn vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XBD1 bypass cal_enn bypassmid vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+* A ten times longer copy of the cascode bias diode lets the gate fall at 0.4 to 0.9 V/us,
+* so the bypass opens 3 to 6 us after cal_en falls. A faster fall injects more of the
+* switch's charge, and at the fast corner 0.9 us left the outputs 0.12% lower.
+XBD2 bypassmid vcasn vss vss sg13_hv_nmos w=1u l=40u ng=1 m=1
+* 0.38 pF sets that fall
+XCB bypass vss cap_cmim w=16u l=16u
 
 * output legs
 XML0 leg0 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
@@ -40,16 +53,30 @@ XMC5 iout5 vcasn leg5 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
 * calibration leg
 XML6 leg6 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
 XMC6 copy vcasn leg6 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
-* series switch, its drop sits above the cascode and does not reach the leg
-XMS6 diode cal_en copy vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+* Hold the cascode's drain at the output level with a second cascode, because the PMOS diode
+* above it sits near vdda and the first cascode alone leaves 0.2% of ratio error.
+XMR6 copytop replica copy vss sg13_hv_nmos w=40u l=4u ng=1 m=1
+* series switch, its drop sits above both cascodes and does not reach the leg
+XMS6 diode cal_en copytop vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+
+* replica bias of the second cascode
+* one unit of pbias, about 1 uA, switched off with the copy
+XPR1 replicasource pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 m=1
+XPR2 replica cal_enn replicasource vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+* a tenth of XMR6 at a tenth of its current, so the copy node sits at the lower diode's level
+XNR2 replica replica replicamid vss sg13_hv_nmos w=4u l=4u ng=1 m=1
+* sets the copy node at 0.60 to 0.71 V over the corners, inside the output range, and leaves
+* the second cascode 0.29 V at the slow corner on 2.2 V
+XNR1 replicamid replicamid vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
 
 * PMOS copy into ical
-* The diode and the copy are self-cascoded pairs, so both upper devices see the same drain voltage without a pcasc level.
-* 324 um2 upper devices for the copy mismatch budget
+* Cascode the diode and the copy from pcasc, so that both mirror devices see the same
+* drain voltage whatever vdda and ical are. The diode takes its gate from its cascode's drain.
+* 324 um2 mirror devices for the copy mismatch budget
 XPD1 diodemid diode vdda vdda sg13_hv_pmos w=36u l=9u ng=1 m=1
-XPD2 diode diode diodemid vdda sg13_hv_pmos w=36u l=2u ng=1 m=1
+XPD2 diode pcasc diodemid vdda sg13_hv_pmos w=36u l=2u ng=1 m=1
 XPC1 copymid diode vdda vdda sg13_hv_pmos w=36u l=9u ng=1 m=1
-XPC2 ical diode copymid vdda sg13_hv_pmos w=36u l=2u ng=1 m=1
+XPC2 ical pcasc copymid vdda sg13_hv_pmos w=36u l=2u ng=1 m=1
 * turn the copy off once calibration is done
 XPU diode cal_en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 
@@ -58,4 +85,6 @@ XCP1 itrim vss cparasitic c=20f
 XCP2 gate vss cparasitic c=30f
 XCP3 vcasn vss cparasitic c=10f
 XCP4 diode vss cparasitic c=10f
+XCP5 replica vss cparasitic c=5f
+XCP6 copy vss cparasitic c=5f
 .ends fanout

@@ -14,8 +14,4 @@ XMN2 out inb vss vss sg13_hv_nmos w=4u l=0.45u ng=2 m=1 $ wide, to overpower the
 * cross-coupled loads
 XMP1 outn out vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 m=1 $ narrow and long, weak against the pull-down at 3.6 V
 XMP2 out outn vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 m=1 $ narrow and long, weak against the pull-down at 3.6 V
-
-* wire loads
-XCP1 out vss cparasitic c=2f
-XCP2 outn vss cparasitic c=2f
 .ends level_shifter

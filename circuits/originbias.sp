@@ -1,4 +1,5 @@
 * originbias top level
+.include mux_well.sp
 .subckt originbias vs1 vs2 vddl vss sel clk rst_n start done code0 code1 code2 code3 code4 code5
 + iout0 iout1 iout2 iout3 iout4 iout5 ical vref
 
@@ -19,24 +20,10 @@ Xlogic clock rst_n start sel comp code0 code1 code2 code3 code4 code5 round cal_
 .subckt originbias_core vs1 vs2 vddl vss sel clock comp code0 code1 code2 code3 code4 code5 round cal_en
 + iout0 iout1 iout2 iout3 iout4 iout5 ical vref
 
-* supply multiplexer
-Xmux vs1 vs2 sel vddl vdda vwell vss supply_mux
-
-* reference
-Xreference vdda pbias pcasc vss reference
-
-* code shifters
-Xshift0 code0 b0 b0n vdda vddl vss level_shifter
-Xshift1 code1 b1 b1n vdda vddl vss level_shifter
-Xshift2 code2 b2 b2n vdda vddl vss level_shifter
-Xshift3 code3 b3 b3n vdda vddl vss level_shifter
-Xshift4 code4 b4 b4n vdda vddl vss level_shifter
-Xshift5 code5 b5 b5n vdda vddl vss level_shifter
-Xshift6 round round_high roundn_high vdda vddl vss level_shifter
-Xshift7 cal_en cal_high cal_highn vdda vddl vss level_shifter
-
-* trim DAC
-Xdac vdda pbias pcasc b0 b0n b1 b1n b2 b2n b3 b3n b4 b4n b5 b5n round_high roundn_high itrim vss trim_dac
+* drawn core, multiplexer, reference, trim DAC and code shifters
+Xdrawn vs1 vs2 vddl vss sel code0 code1 code2 code3 code4 code5 round cal_en
++ vdda vwell pbias pcasc itrim cal_high cal_highn core
+Xdrawn_well vs1 vs2 vdda vwell vss supply_mux_well
 
 * output fan-out
 Xfanout vdda itrim pbias pcasc cal_high cal_highn iout0 iout1 iout2 iout3 iout4 iout5 ical vss fanout
@@ -46,8 +33,10 @@ Xpreamp vdda vref ical preamp_p preamp_n pbias pcasc cal_high cal_highn vss prea
 Xlatch vddl clock preamp_p preamp_n comp vss strongarm
 
 * wire loads
+* The drawn core brings its own wiring, so vwell, which stays inside it, has
+* no estimate. The others model the wiring between the core and the blocks
+* that are not drawn yet.
 Xwire_vdda vdda vss cparasitic c=200f
-Xwire_vwell vwell vss cparasitic c=50f
 Xwire_pbias pbias vss cparasitic c=30f
 Xwire_pcasc pcasc vss cparasitic c=30f
 Xwire_itrim itrim vss cparasitic c=40f

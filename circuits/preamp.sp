@@ -24,12 +24,13 @@ XRL1 outp middle vss rppd w=0.5u l=500u b=0
 XRL2 outn middle vss rppd w=0.5u l=500u b=0
 
 * output filter
-* Slow the outputs to about 100 ns, so the latch kick reaching ical through the pair stays small.
-* one square of rppd in series with each, 0.1 ns beside the 100 ns pole
+* Slow the outputs to about 45 ns, just enough to hold the latch kick reaching ical through the pair
+* near 0.5 mV at the fast corner, because a slower pole would add to the search's settling.
+* one square of rppd in series with each, 0.1 ns beside the 45 ns pole
 XRCO1 outp outpcap vss rppd w=2u l=2u b=0
-XCO1 outpcap vss cap_cmim w=15u l=15u
+XCO1 outpcap vss cap_cmim w=10u l=10u
 XRCO2 outn outncap vss rppd w=2u l=2u b=0
-XCO2 outncap vss cap_cmim w=15u l=15u
+XCO2 outncap vss cap_cmim w=10u l=10u
 
 * wire loads
 XCP1 tail vss cparasitic c=10f

@@ -59,19 +59,8 @@ XCS sense vdda cap_cmim w=8u l=8u                               $ 0.1 pF
 XCR release vss cap_cmim w=12u l=12u                            $ 0.2 pF, above the gate coupling of MSU
 
 * gate biases ride on vdda
-* 7.35 pF each against the gate charge of the PMOS units, which holds a
+* 7.36 pF each against the gate charge of the PMOS units, which holds a
 * 1.4 V changeover step to about 20 mV on the gate-source voltage
-XCP pbias vdda cap_cmim w=70u l=70u
-XCC pcasc vdda cap_cmim w=70u l=70u
-
-* wire loads
-XW1 ngate vss cparasitic c=20f
-XW2 ncasc vss cparasitic c=10f
-XW8 stack vss cparasitic c=5f
-XW9 sink vss cparasitic c=5f
-XW3 degen vss cparasitic c=10f
-XW4 pbias vss cparasitic c=20f
-XW5 pcasc vss cparasitic c=20f
-XW6 sense vss cparasitic c=5f
-XW7 release vss cparasitic c=5f
+XCP pbias vdda cap_cmim w=28.6u l=28.6u m=6   $ six of the kit's largest MIM units, 4908 um2
+XCC pcasc vdda cap_cmim w=28.6u l=28.6u m=6   $ as XCP
 .ends reference

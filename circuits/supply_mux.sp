@@ -27,14 +27,25 @@ XMD1PA gate1 want1 vwell vwell sg13_hv_pmos w=2u l=0.45u ng=1 m=1 $ drives the 8
 XMD1PB gate1 gate2 vwell vwell sg13_hv_pmos w=2u l=0.45u ng=1 m=1 $ drives the 80 um pass gate in about 1 ns
 XMD1PC gate1 good vwell vwell sg13_hv_pmos w=2u l=0.45u ng=1 m=1 $ drives the 80 um pass gate in about 1 ns
 XMD1NA gate1 want1 d1a vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 $ twice the PMOS, three in series
-XMD1NB d1a gate2 d1b vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 $ twice the PMOS, three in series
+XMD1NB d1a late2 d1b vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 $ twice the PMOS, three in series
 XMD1NC d1b good vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 $ twice the PMOS, three in series
 XMD2PA gate2 want2 vwell vwell sg13_hv_pmos w=2u l=0.45u ng=1 m=1 $ drives the 80 um pass gate in about 1 ns
 XMD2PB gate2 gate1 vwell vwell sg13_hv_pmos w=2u l=0.45u ng=1 m=1 $ drives the 80 um pass gate in about 1 ns
 XMD2PC gate2 good vwell vwell sg13_hv_pmos w=2u l=0.45u ng=1 m=1 $ drives the 80 um pass gate in about 1 ns
 XMD2NA gate2 want2 d2a vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 $ twice the PMOS, three in series
-XMD2NB d2a gate1 d2b vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 $ twice the PMOS, three in series
+XMD2NB d2a late1 d2b vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 $ twice the PMOS, three in series
 XMD2NC d2b good vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1 $ twice the PMOS, three in series
+
+* Delay each gate's rise on its way to the other gate's pull-down, so that
+* the other pass device makes a few ns after this one breaks at any corner.
+XMB1P high1n gate1 vwell vwell sg13_hv_pmos w=1u l=0.45u ng=1 m=1 $ strong, puts the threshold near the top
+XMB1N high1n gate1 vss vss sg13_hv_nmos w=0.3u l=4u ng=1 m=1 $ weak, puts the threshold near the top
+XMB2P late1 high1n vwell vwell sg13_hv_pmos w=0.3u l=4u ng=1 m=1 $ weak, a slow rise delays the make
+XMB2N late1 high1n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 $ strong, a fast fall releases the pull-down at once
+XMB3P high2n gate2 vwell vwell sg13_hv_pmos w=1u l=0.45u ng=1 m=1 $ strong, puts the threshold near the top
+XMB3N high2n gate2 vss vss sg13_hv_nmos w=0.3u l=4u ng=1 m=1 $ weak, puts the threshold near the top
+XMB4P late2 high2n vwell vwell sg13_hv_pmos w=0.3u l=4u ng=1 m=1 $ weak, a slow rise delays the make
+XMB4N late2 high2n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 $ strong, a fast fall releases the pull-down at once
 
 * vddl detector, a latch that vddl sets and power-up clears
 XMG1 goodn vddl vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ wins against XMG2 with 1.08 V of gate drive
@@ -79,6 +90,13 @@ XMAI1N higher1 sense2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ small inver
 XMAI2P higher2 higher1 vwell vwell sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 $ small inverter
 XMAI2N higher2 higher1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ small inverter
 
+* Hold the switch beside the lower source off whenever the sources are a
+* threshold apart, which is where M5 or M6 carries the well. Below about
+* 1.5 V the comparator has too little bias to decide, and its guess must
+* not tie the well to a source far below the other.
+XMAO1 higher2 vs1 vs2 vwell sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 $ as the buffer's pull-up, wins with the full source difference as drive
+XMAO2 higher1 vs2 vs1 vwell sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 $ as the buffer's pull-up, wins with the full source difference as drive
+
 * assist switches beside M5 and M6
 XMAS1 vwell higher2 vs1 vwell sg13_hv_pmos w=4u l=0.45u ng=1 m=1 $ holds the well within a few mV at microamps of well current
 XMAS2 vwell higher1 vs2 vwell sg13_hv_pmos w=4u l=0.45u ng=1 m=1 $ holds the well within a few mV at microamps of well current
@@ -87,26 +105,4 @@ XMAS2 vwell higher1 vs2 vwell sg13_hv_pmos w=4u l=0.45u ng=1 m=1 $ holds the wel
 XCW vwell vss cap_cmim w=25u l=25u $ 0.94 pF, keeps the well within tens of mV while the gate drivers switch
 XCD1 vdda vss cap_cmim w=30u l=30u $ 1.35 pF, with XCD2 it holds vdda through the break before make
 XCD2 vdda vss cap_cmim w=30u l=30u $ 1.35 pF, with XCD1 it holds vdda through the break before make
-
-* n-well to substrate junction of the drawn well
-* The kit has no model of it. Estimated well 1500 um2 with 160 um of edge,
-* saturation current 2.3e-19 A/um2 as for the kit's n+ to substrate diode,
-* and 0.1 fF/um2 plus 0.5 fF/um for the lightly doped junction.
-DNW vss vwell nwell_junction area=1
-.model nwell_junction d (is=3.5e-16 n=1.01 xti=5 eg=1.12 cjo=230f m=0.4 vj=0.6)
-
-* vertical pnp of the pass device p+ areas, emitters at vs1, vs2 and vdda
-* Keep the kit's collector to emitter area ratio so that the junction
-* above stays the one model of the remaining well.
-XQ1 vss vwell vs1 pnpMPA a=20p p=90u ac=133p pc=60u
-XQ2 vss vwell vs2 pnpMPA a=20p p=90u ac=133p pc=60u
-XQ3 vss vwell vdda pnpMPA a=40p p=180u ac=267p pc=120u
-
-* wire loads
-XCP1 vwell vss cparasitic c=20f
-XCP2 vdda vss cparasitic c=20f
-XCP3 gate1 vss cparasitic c=10f
-XCP4 gate2 vss cparasitic c=10f
-XCP5 want1 vss cparasitic c=2f
-XCP6 want2 vss cparasitic c=2f
 .ends supply_mux

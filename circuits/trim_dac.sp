@@ -146,23 +146,4 @@ XH2 half_top pbias half_mid vdda sg13_hv_pmos w=1u l=10u
 XHC half_out pcasc half_top vdda sg13_hv_pmos w=2u l=2u   $ cascode unit
 XHON half_out roundn itrim vdda sg13_hv_pmos w=1u l=0.5u   $ as bit 0
 XHOFF half_out round vss vdda sg13_hv_pmos w=1u l=0.5u
-
-* wire loads
-XW1 pbias vss cparasitic c=50f
-XW2 pcasc vss cparasitic c=50f
-XW3 itrim vss cparasitic c=50f
-XW4 fixed_top vss cparasitic c=10f
-XW5 bit0_top vss cparasitic c=5f
-XW6 bit0_out vss cparasitic c=5f
-XW7 bit1_top vss cparasitic c=5f
-XW8 bit1_out vss cparasitic c=5f
-XW9 bit2_top vss cparasitic c=5f
-XW10 bit2_out vss cparasitic c=5f
-XW11 bit3_top vss cparasitic c=5f
-XW12 bit3_out vss cparasitic c=5f
-XW13 bit4_top vss cparasitic c=5f
-XW14 bit4_out vss cparasitic c=5f
-XW15 bit5_top vss cparasitic c=5f
-XW16 bit5_out vss cparasitic c=5f
-XW17 half_out vss cparasitic c=5f
 .ends trim_dac

@@ -4,10 +4,12 @@ Design notes
 Each entry is a failure met while designing originbias, with its cause and
 the fix that the design now carries.
 
-Every figure in these notes comes from the schematic, with estimated wire
-loads, in ngspice runs of the bench that the note names. No layout or model
-exists yet. A "local run" is a run on this machine outside CI, either of the
-bench deck alone or of ``signoff run``.
+Every figure in these notes comes from the schematic in ngspice runs of the
+bench that the note names, unless the note says that it comes from the
+extracted core. The figures before the core was drawn include the blocks'
+estimated wire loads. No model exists yet. A "local run" is a run on this
+machine outside CI, either of the bench deck alone or of ``signoff sim`` or
+``signoff run``.
 
 Supply multiplexer
 ------------------
@@ -26,7 +28,21 @@ Make before break at sel edges
    device turned on before the old one turned off. Each pass gate is now driven
    by a three-input NAND on vwell whose inputs are its shifter node, the other
    pass gate and a vddl detector, so a gate can only fall once the other gate
-   is high. The gap is 0.5 to 1.1 ns.
+   is high. The gap was 0.5 to 1.1 ns.
+
+Make before break at slow and cold with 3.6 V sources
+   At ss, -40 C with the sources at 3.6 V and 2.9 V and vddl at 1.08 V
+   (corner slow_high of the corner crossings), the pass devices made before
+   they broke by 60 ps (muxramp bench, mux_bbm_order at -0.06 ns). The NAND's
+   NMOS on the other gate conducts from about 0.7 V, long before that gate
+   turns its pass device off near the top, so the order was a race. That
+   input now comes through two inverters on vwell. The first has its
+   threshold near the top of the swing, and the second rises slowly, so the
+   pull-down waits until the other pass device is off and a few ns more. The
+   fall of the input is fast, so the other edge is not delayed. The shortest
+   gap is now 1.69 ns at slow_high and 2.54 to 2.61 ns at tt, slow and fast,
+   and the longest 3.6 ns at fast_low, against 20 ns (muxramp bench, local
+   runs).
 
 Random shifter state without vddl
    With vddl at 0 V both pull-downs are off and the shifter latch kept its
@@ -58,9 +74,50 @@ Well assist on the wrong source during an unequal ramp
    vs1 was at 1.0 to 1.6 V and vs2 at 0.1 V. The assist switch beside vs2
    then tied the well to vs2, and vwell fell 0.2 V below vs1. The assist's
    comparator draws its bias from vwell, and near 1 V it has too little to
-   decide. The fix is not made yet. The case is on the pending list as
-   ramp_backflow, and a row will judge it once the assist waits for its
-   bias.
+   decide. The slow corner showed 116 uA and the fast corner 30 uA in the
+   same order.
+
+   A small PMOS beside each assist buffer now holds the switch beside the
+   lower source off whenever the sources are a threshold apart. Its gate
+   sits on the higher source and its source on the lower, so it needs no
+   bias and wins against the buffer with the whole source difference as
+   drive. Within a threshold of each other a wrong guess costs little,
+   because the well's junctions then pass little current. In order 1 the
+   current into either source is now 0.13 uA at typical, 0.09 uA at slow
+   and 0.24 uA at fast. No run of the ramp bench exceeds 1.10 uA, which
+   the typical corner reaches with both sources on 10 us ramps, as before
+   the change (local runs, rows ramp_backflow and unequal_ramps_backflow).
+
+Starved assist buffers and pass gate clamps
+   The first attempt let the assist switches act only once its bias was
+   established. The buffers' pull-downs ran through sinks of the assist's
+   bias, and small capacitors held the switch gates at the well until then.
+   With both sources rising together, this left the well to its junctions
+   for longer. It lagged vdda by 0.4 V, the deselected pass device then
+   conducted from vdda into vs2, and 5.4 uA flowed into vs2 at typical in a
+   local run of the multiplexer alone. Clamps that pulled the deselected
+   pass gate up to vdda while the assist was undecided cut this to 0.54 uA
+   or less at every corner in the same runs. But the sinks' nanoamps and
+   the clamps' loop through the well made the well bench's dc operating
+   points fail at the assist's decision, at the typical or the slow corner
+   depending on the sizes, and ngspice's fallback left the well 88 to
+   197 mV low. A third version kept the starved buffers and held both pass
+   devices off until the assist had decided, in place of the clamps. It
+   kept the current into either source at 1.55 uA or less in the runs of
+   the multiplexer alone, but even with the well bench's larger iteration
+   limit (below) its dc sweeps stopped at the fast corner and read 77.6 mV
+   at slow_bcs through the same fallback. All three were dropped. The
+   assist's bias still comes from the well, so it still decides late, but
+   its guess can no longer tie the well to a source far below the other.
+
+Well sweeps that fell back to a transient operating point
+   After the assist change, the well bench at the crossing corner slow_bcs
+   (ss, -40 C, bcs passives) reported 268.6 mV. The operating point at the
+   start of one sweep failed its gmin and source stepping, ngspice fell back
+   to a transient operating point, and the assist and the well stayed
+   between states for every later sweep. The bench now allows 1000 Newton
+   iterations for each operating point (itl1), where the default is 100.
+   The same deck then reports 15.2 mV (local run).
 
 Reference and trim DAC
 ----------------------
@@ -148,6 +205,64 @@ The same stop in the analog blocks
    tighter tolerance costs run time, so the benches use the KLU solver and
    the system bench ends 10 us after its changeover.
 
+Runs that still stopped under the 20 ns cap
+   With the 20 ns step cap, three of the eight typical mismatch samples of
+   the system bench (2, 3 and 5) still stopped, each at a falling clock edge
+   where the latch decides, and the log named the well's junction on vwell.
+   With that junction taken out, sample 3 stopped at the same instant and
+   named the vertical pnp instead, so the junctions only reported where the
+   step failed. The same samples stopped under gear with and without KLU,
+   under trap and under gear with maxord=2. With the cap at 10 ns, all eight
+   typical samples and the three project cases completed in a local run of
+   the system bench at tt, and the three slow ramp runs that had stopped at
+   14.0 us completed too. The whole-IP options now sit once in
+   ``benches/harness.inc`` (gear, reltol 1e-4, KLU and a 10 ns cap). The
+   cap costs run time, which the system bench recovers by ending soon after
+   its changeover. A 12-run system bench at tt took about 137 CPU seconds a
+   run on one thread (local run).
+
+Runs that stopped at the slow corner's falling clock edges
+   With the search's longer slots and the new multiplexer merged, a local
+   run of the system bench put five of the eight slow mismatch samples to a
+   stop (samples 2, 3, 4, 7 and 8, at 15.0, 57.0, 54.0, 56.0 and 58.0 us),
+   and crossing and ramp runs at the slow corner stopped too. Every stop
+   came 2.0 ns into a falling edge of the clock pin, the latch's decision
+   edge, and every log named the well's junction in the multiplexer. The
+   junction only reports a Newton iteration that had already run away
+   elsewhere. Its convergence test fails once vwell moves by more than a
+   volt between two iterations. The accepted steps before each stop grew
+   from 50 ps to about 1 ns while the pin fell, so that the clock buffer
+   switched inside a single step. Four attempts are recorded, each on the
+   runs that had stopped. A 5 ns edge in place of 2 ns let the one slow
+   sample that had stopped on the earlier netlist complete, but the merged
+   netlist then stopped in the five samples above. itl4=100 and trtol=1
+   stopped at the same instants to the picosecond. 20 fF on the strongarm's
+   integrating nodes, or 66 fF of flip-flop clock pins on the clock net,
+   moved two stops to other edges. The clock pin's edge is now built from
+   ten stacked segments of 0.5 ns each. The edge is the same straight ramp,
+   but its breakpoints hold the step near 50 ps while the buffer switches.
+   Samples 2 and 4 then completed (local runs), at 14% more time points,
+   and in a local sign-off run of the whole configuration every whole-IP
+   run completed at every corner, sample and case.
+
+The kit's flip-flops under the 10 ns cap
+   The system bench with the trim logic as kit cells (``system_cells``)
+   still stops at 14.50 us at tt under the 10 ns cap, at a rising clock
+   edge, and the log names the junction on vwell. The shift-register deck
+   ``tests/cases/flipflop_stop.sp`` reproduces the stop outside the IP
+   (``make flipflop-stop``). In a local run it stopped at 20.0 us under the
+   default options and at 5.5 us under gear. Under gear with reltol 1e-4
+   and a 20 ns cap it ran the full 60 us, with and without KLU, in about
+   111 s each. This differs from the kit notes, which record a stop under
+   that set. A stop depends on the whole netlist, so the shift register
+   that runs says nothing about the whole IP, which stops under the same
+   options. Two more attempts on the whole IP moved the stop: 5 ns edges
+   on the clock pin stopped it at 9.50 us, and a 5 ns step cap at 13.50 us
+   (local runs of ``system_cells`` at tt). With the clock pin's edges built
+   from stacked segments (above), the run completed, and the row
+   function_cells_tt was met at 0.074% in a local sign-off run. It took
+   about 21 minutes of one thread.
+
 A slow regenerative pair that lost the decision
    Making the strongarm's regenerative pair 1 um long, to slow it for the
    same reason, broke the comparator bench at typical and one more corner.
@@ -174,6 +289,137 @@ Clock running before vddl
    ramping, and undefined logic outputs reached the shifters. The benches now
    start the clock at 6.5 us, once vddl and reset are settled, as the radio's
    oscillator does.
+
+sel moves that the logic never saw
+   sel was synchronised and compared over two flip-flops, so a move in the
+   last cycles before the final decision was seen only once the search had
+   ended, and a pulse between two clock edges was never sampled. Two
+   toggles, one on each edge of sel, now record every move while the
+   search listens, and a two-stage synchroniser with a third stage for the
+   comparison brings the record to the clock. The search listens from the
+   start of the settling wait to its last decision, and done rises three
+   cycles after that decision, once no move can still be in the
+   synchroniser. A move after the last decision no longer changes the code,
+   so it does not restart the search. The logic bench moves sel 200 ns
+   before each decision and early in each slot, and pulses it for 300 ns,
+   100 ns and 50 ns between two clock edges. Each case restarts the search
+   and ends on the right code, on the RTL and on the mapped netlist. In
+   the system bench at the typical corner, with sel moving 0.3 us before
+   the last decision and vdda stepping from 3.0 to 2.2 V, done rises at
+   110.5 us against 60.5 us for an undisturbed search, and the outputs end
+   at 0.10%.
+
+Calibration accuracy
+--------------------
+
+Search slots too short for ical
+   With two cycles a bit, each step had 1.5 us to settle before the latch
+   decided. ical carries about 6.3 pF on 60 kOhm, and the first 0.5 us of a
+   step is slower still, as the fan-out master and the DAC's switches
+   follow. A 16-step at the fast corner had 0.43 LSB left after 1.5 us and
+   an 8-step 0.27 LSB (system bench, fast corner, v(ical) at each falling
+   clock edge). The slots of bits 5 to 0 are now 2, 3, 3, 3, 3 and 2
+   cycles. The MSB trial starts from the settled mid-scale, and bit 0 steps
+   a single LSB. The ``settle`` bench walks the code through the search's
+   slots with the full ical load, all bits dropped and then all kept, and
+   compares ical at each decision with the code's settled level. It finds at
+   most 0.039 LSB left at the fast corner, 0.034 at typical and 0.033 at the
+   slow corner. A first plan of 2, 4, 4, 3, 3 and 3 cycles left at most
+   0.010 LSB and was shortened to keep the system run near its budget.
+
+Outputs low after calibration at the fast corner
+   With the longer slots the fast corner still ended on code 7 at 2.07%
+   (system bench, fast corner). The search itself was right. During the
+   search code 8 gave 10.03 uA and code 7 gave 9.81 uA at the copy. The
+   error came after done. cal_en opened the calibration leg's switch, the
+   leg's drain fell 0.36 V, and through the leg's gate capacitance the leg
+   gates fell 12 mV. The bypass opened at the same edge, so the gates
+   recovered only through the 2 us filter, and the outputs were still 1%
+   low where the calibrated value is read, 5 to 7 us after done (block run
+   of the ``copy`` bench's circuit with cal_en falling at 40 us). The
+   bypass switch now takes its gate from a node that rises at once with
+   cal_en and falls at 0.4 to 0.9 V/us, so the bypass opens 3 to 6 us
+   after cal_en falls and the master absorbs the step. A faster fall, 0.9
+   us to open at the fast corner, injected more of the switch's charge and
+   read 1.49% there. The fast corner now reads 1.37%.
+
+Outputs below the copy while they hold
+   After calibration the outputs sit below the current that the copy had
+   at the same code, by 0.56% at the fast corner, 0.28% at typical and
+   0.12% at the slow corner. The seven lv NMOS leg gates leak 3.9 nA at
+   the fast corner, and the current flows through the filter's 213 kOhm,
+   0.83 mV below the master's gate. Block runs that removed the filter
+   capacitor, the bypass switch and the leg gates in turn found all the
+   current in the leg gates. While calibrating the bypass shorts the
+   resistor, so the copy does not see the offset. The offset is the
+   filter's time constant times the gate leakage density over the gate
+   capacitance density, so resizing the legs does not change it. It is not
+   fixed. A compensating current from a leaking replica gate, or a last
+   decision taken through the filter, would remove it. The error budget
+   carries it as its own term.
+
+Calibration copy at the wrong drain voltage
+   The seventh leg's cascode drain sat one PMOS diode below vdda, while the
+   outputs sit at 0.5 to 1.0 V, and the PMOS diode and copy were
+   self-cascoded pairs whose drains followed vdda and ical. The ``copy``
+   bench holds each corner's calibrated code on a 3.6 V and then a 2.2 V
+   source and compares the copy's current into ical with each output's. It
+   read 0.21%, 0.27% and 0.20% at the typical, slow and fast corners. A
+   second cascode on the seventh leg now takes its gate from a replica
+   bias of about 1 uA that holds the copy node at 0.60 to 0.71 V, and the
+   PMOS diode and copy are cascoded from pcasc. The bench reads 0.006%,
+   0.037% and 0.014%, with the copy node at 0.60 to 0.71 V (block runs of
+   the bench's circuit). Cascoding the PMOS pair from its own diode as
+   before, with the second NMOS cascode kept, read 0.13% and left the wide
+   changeover at the slow corner unchanged.
+
+Preamplifier filter
+   The preamplifier's output filter was set to about 100 ns to hold the
+   latch's kick away from ical. It is now sized for the kickback alone.
+   With 10 um square capacitors, about 45 ns, the kick is 0.52 mV at the
+   fast corner against the 0.9 mV of a tenth of a code step (comparator
+   bench). 8 um squares gave 0.64 mV and 12 um squares 0.43 mV.
+
+
+Error budget with the real ical load
+   The budget below is for one output at the fast corner, where the LSB is
+   largest (2.19% of the target, ``settle`` bench). Measured terms name
+   their bench. Drift and the random terms are the plan's figures, since
+   the model and the mismatch runs of this design are not run yet.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Term
+        - Fast corner, %
+        - Source
+      * - Quantisation, half an LSB
+        - 1.10
+        - ``settle`` bench, one code step is 13.2 mV of ical
+      * - Settling left at a decision, 0.039 LSB
+        - 0.09
+        - ``settle`` bench
+      * - Copy to output, systematic
+        - 0.01 (0.04 at the slow corner)
+        - ``copy`` bench
+      * - Outputs below the copy while they hold
+        - 0.56 (0.28 at typical, 0.12 at the slow corner)
+        - block runs, see above
+      * - Drift during conversion
+        - 0.20
+        - plan
+      * - Three sigma of copy mismatch (0.45%) and comparator offset
+          (0.12%), root sum of squares
+        - 1.40
+        - plan
+      * - Worst sum
+        - 3.36
+        - against 4% in the specification
+
+   Without mismatch the worst sum is 1.76%, above the 1.4% of the row
+   calibrated_nominal, because the hold offset takes 0.56% where the plan
+   had no such term. The fast corner reads 1.37% because its code with
+   round lands 0.8% below the target rather than a full half LSB.
 
 Changeover
 ----------
@@ -202,3 +448,369 @@ Wide changeover at the slow corner
    The rest of the excursion is the slow recovery of pcasc and of the
    fan-out's cascode bias. The row stays on the pending list with its
    figure.
+
+Drawn core
+----------
+
+The DRC and LVS results below are from ``signoff run signoff/core.toml``
+and ``signoff extract signoff/core.toml core`` on this machine, and the
+simulated figures from the ``signoff sim`` runs that each entry names.
+
+Schematic elements that cannot be drawn
+   signoff's LVS fails a schematic that holds ideal elements. The blocks'
+   ``cparasitic`` wire loads and the multiplexer's n-well junction, a diode
+   with a ``.model`` of the project's own, are such elements, and the
+   vertical pnp of the pass devices' p+ areas is a kit device that no drawn
+   shape makes. The wire loads of the four drawn blocks are gone, since the
+   extraction now carries the wiring. The junction and the pnp moved to
+   ``supply_mux_well`` in ``circuits/mux_well.sp``, which the level above
+   and the multiplexer's own benches place beside ``supply_mux`` on the
+   same nets.
+
+Bias capacitors beyond the kit's largest MIM unit
+   Magic's ``cap_cmim`` generator stops at 30 um a side, and the
+   reference's bias capacitors were 70 um squares. Each is now six 28.6 um
+   units (4908 um2, 7.36 pF against 7.35 pF), written in the schematic with
+   ``m=6`` so that LVS merges the drawn units.
+
+Generated cells that change after they are placed
+   The first layouts matched nothing: every device had the size of the last
+   one generated. ``magic::gencell`` given an instance name that already
+   exists regenerates that instance's cell in place, so every earlier
+   placement of the cell changed with it. Each generated device now gets an
+   instance name of its own.
+
+Pads 0.77 um away from their terminals
+   Magic's ``getcell`` puts a cell's fixed box, not its drawn extent, at
+   the box corner, and the kit's device cells carry a fixed box 0.77 um
+   inside their extent. Every pad missed its terminal by 0.77 um in x and
+   y, which left the bodies on their own nets. The script now places each
+   cell by its ``FIXED_BBOX`` and keeps the extent for spacing.
+
+Guard rings too tight for the thick-oxide rules
+   With ``guard 1`` the kit's generator trims the pSD of a PMOS to clear
+   its ring, which leaves 0.22 um of pSD beyond the gate where pSD.i1 asks
+   0.40, and brings an NMOS's ring pSD too near its gate (pSD.j, pSD.j1).
+   KLayout's deck flagged all 355 PMOS and 84 NMOS. Devices are now drawn
+   without rings, and each row of transistors stands over a strip of ties,
+   n-well ties under a PMOS row (with its well 0.8 um around them, for
+   NW.e1's 0.62 um) and substrate ties under an NMOS row. A row therefore
+   holds one kind of transistor with one body net, which the script checks.
+
+Metal2 too close in the smallest devices
+   In an lv NMOS of 0.5 um the generator's gate Metal2 lies 0.12 um from
+   the drain and source Metal2 (M2.b asks 0.21). The devices are now
+   generated with no via on drain and source, and the script lands its own
+   via stack low on each drain and source strip, away from the gate.
+
+Lone via landings below the minimum metal area
+   A via stack whose landing joins nothing larger left 0.09 um2 of Metal2,
+   Metal4 or Metal5 (M2.d, M4.d and M5.d ask 0.144). The script stretches
+   each landing to 0.15 um2 and runs every track and trunk a wire's width
+   past its last via.
+
+vdda shorted to pcasc
+   The Metal4 landing of a bias capacitor's top-plate tab reached into the
+   lowest track of the channel above, the vdda track. A capacitor row now
+   keeps 2.6 um above its plates for the tab.
+
+Resistors that were no device
+   Magic writes rppd without EXTBlock, and signoff takes a resistor body
+   not covered by EXTBlock as no device. ``scripts/finish_layout.py`` adds
+   it over the whole implant of each resistor cell after Magic has written
+   the GDS.
+
+A DAC sweep that stopped once the blocks lost their wire loads
+   With the wire loads gone from the reference and the DAC, the dac bench,
+   which simulates both blocks from their schematics, stopped in ngspice at
+   tt (202 us) and fast (42 us) with a time step too small at vdda. A 50 ns
+   cap on the time step lets it complete at every corner, with the same
+   figures as before to within 0.01% of a step (``signoff sim`` of the dac
+   bench at each corner).
+
+A planted fault that stopped the simulator
+   The first run of the planted fault, an open in the reference's
+   degeneration, stopped at the slow corner at 4.5 us with a time step too
+   small at vs1, and signoff counts a stop as no catch. The clean core ran.
+   A 20 ns cap on the mid-scale bench's time step lets both complete, and
+   the fault reads 0.19 to 0.22 uA against the row's 7.6 uA.
+
+Two figures from two transients
+   The mid-scale bench measures codes 31 and 32 in two transients, and the
+   second ``tran`` leaves the first measure in a plot that ngspice no
+   longer reaches. The deck keeps the first current in a string variable,
+   and prints ``midscale_ua`` only when both currents were measured.
+
+A layout figure that signoff would not take
+   signoff refuses the figures of a command bench that never reads the
+   netlist of its cell. ``scripts/check_rules.py`` now takes the extracted
+   netlist with ``--netlist`` and fails unless it defines the layout's top
+   cell, which ties the rule figures to the circuit under sign-off.
+
+A layout that stopped at the row check
+   ``make layout`` stopped with "unit Xmux.XMB1P.1 stands in rows" once the
+   multiplexer's schematic had gained ten devices, the four delay inverters
+   of the gate drivers (XMB1P/N to XMB4P/N) and the two source-difference
+   switches (XMAO1, XMAO2), since no row of the script held them. The four
+   NMOS now stand in the row of the drivers' NMOS, on vss, and the PMOS
+   stand in the two device rows of the well on vwell. The script draws 535
+   units in 60 rows.
+
+A well that grew past the pass devices
+   The first placement put all four delay PMOS in the row of the drivers'
+   PMOS. That row became 76 um wide, wider than the rows of the pass
+   devices, and the well grew from 3243 um2 with 240 um of edge to 3759 um2
+   with 256 um of edge. XMB3P and XMB4P now stand in the next row, beside
+   XMAO1 and XMAO2, so both rows stay inside the width of the pass devices'
+   rows. The well is 3684 um2 with 247 um of edge, and the junction model
+   in ``circuits/mux_well.sp`` uses these figures (is = 8.5e-16 A, cjo =
+   492 fF). The well bench gives the same droop with the old and the new
+   junction (24.593 mV at tt, 15.247 mV at slow and 27.96 mV at fast,
+   ``signoff sim`` of the well bench at each corner).
+
+A changeover that moves the outputs more on the drawn core
+   The system bench at tt with sel moving vdda from 3.6 to 2.2 V and back
+   (the case of the row changeover_wide) gave 3.87% on the schematic with
+   its estimated wire loads and 11.14% on the first extracted core. The
+   core alone shows the cause: with itrim held at 1.05 V, a 1.4 V step of
+   vdda moved vdda - pbias by 27 mV at once on the extraction, against 16
+   mV on the schematic with its estimated loads and 8 mV with none, and
+   itrim followed by -13% against -8% and -3.5% (a scratch deck of the
+   core, ``signoff sim`` at tt, 0.1 us after the step). pbias and pcasc had
+   run beside the tracks and trunks of itrim, the bit outputs and vss, and
+   lost about 0.2 pF each to nets that stay near ground. Keeping their
+   tracks and trunks beside vdda, and shielding them from the substrate
+   with vdda on Metal2 and Metal3, brought that coupling to about 0.1 pF
+   and the system figure to 9.67%, and 9.56% on the final layout, still
+   above the 5% of the row. Half as much bias capacitance again (three more
+   28.6 um units on each bias, tried in the scratch deck only) took the
+   core's step from -13.3% to -10.6% and slowed its recovery, so the
+   capacitive division is not the whole cause, and the rest is not found
+   yet. On the layout that draws the multiplexer's later devices, the system
+   bench at tt with ``core_layout`` set, as ``make extracted`` runs it,
+   gives 9.25% for the same case (local run).
+
+Run time of the system bench on the extracted core
+   The first system run at tt on the extracted core took 341 s of wall time
+   on one thread, and the run on the final layout 409 s with other work on
+   the machine, against about 150 CPU s on the schematic. The final
+   extraction holds 8010 fF of wiring over 624 drawn devices, and its
+   capacitors add nodes that ngspice must solve. At that rate the whole-IP
+   runs of CI would take several CPU hours, so CI simulates the core's
+   schematic in the whole-IP benches, and the extracted core stays on the
+   pending list.
+
+Benches and CI
+--------------
+
+Block benches that lost their blocks
+   Once the multiplexer, the reference, the DAC and the shifters became the
+   one leaf cell core, the copy and settle benches still placed the
+   reference and the DAC by name, and ngspice stopped on an unknown
+   subcircuit at every corner (local sign-off run). Both benches now
+   include ``circuits/reference.sp`` and ``circuits/trim_dac.sp`` as the
+   dac bench does, and copy_tracking and search_settling are met in the CI
+   run.
+
+A CI script that stopped at its first check
+   The message of the PYTHON_EXE check in ``.ci/run`` held an apostrophe
+   inside a parameter expansion, and bash read it as an open quote, so CI
+   stopped with "unexpected EOF" before it ran anything. The message now
+   has no apostrophe, and ``bash -n .ci/run`` reads the script.
+
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest bench (well, muxramp,
+startup, dac, shifter, outreg and comparator) at four crossings of the
+ranges, outside CI. slow_high is ss at -40 C with 3.6 V sources and vddl at
+1.08 V, with wcs passives. fast_low is ff at 85 C with 2.2 V sources and
+vddl at 1.32 V, with bcs passives. slow_bcs is ss at -40 C with 2.2 V
+sources and bcs passives, and fast_wcs is ff at 85 C with 3.6 V sources and
+wcs passives. The first run found break before make reversed at slow_high
+(mux_bbm_order -0.06 ns), which the delayed make of the gate drivers mended
+(see "Make before break at slow and cold with 3.6 V sources"). The case is
+now the row mux_bbm_order_high at the slow corner with 3.6 V sources. The
+table gives the last local run of ``make crossings`` on the merged design.
+The comparator bench stops at slow_bcs at 15.5 us, where ngspice names
+vdda. That case is on the pending list.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - Worst
+        - Where
+        - Outcome
+      * - well
+        - at most 250 mV
+        - 28 mV
+        - fast_low
+        - met
+      * - output_regulation
+        - at most 2 %
+        - 0.136 %
+        - fast_wcs
+        - met
+      * - startup
+        - at most 20 us
+        - 13.5 us
+        - slow_high
+        - met
+      * - trim_step
+        - at most 1.5 %
+        - 1.46 %
+        - slow_bcs
+        - met
+      * - trim_range_low
+        - at least 45 %
+        - 46 %
+        - slow_high
+        - met
+      * - trim_range_high
+        - at least 45 %
+        - 46 %
+        - slow_high
+        - met
+      * - midscale_low
+        - at least 7.6 uA
+        - 8.29 uA
+        - slow_high
+        - met
+      * - midscale_high
+        - at most 16.8 uA
+        - 15.1 uA
+        - fast_low
+        - met
+      * - dac_step_error
+        - at most 0.01 LSB
+        - 4.14e-04 LSB
+        - slow_high
+        - met
+      * - dac_headroom
+        - at most 0.1 %
+        - 0.0124 %
+        - slow_high
+        - met
+      * - reference_line
+        - at most 1 %/V
+        - 0.063 %/V
+        - fast_wcs
+        - met
+      * - reference_zero_start
+        - at most 20 us
+        - 14.9 us
+        - slow_high
+        - met
+      * - shifter_flip_high_rise
+        - at most 50 ns
+        - 1.68 ns
+        - slow_high
+        - met
+      * - shifter_flip_high_fall
+        - at most 50 ns
+        - 0.699 ns
+        - slow_high
+        - met
+      * - shifter_rise
+        - at most 50 ns
+        - 2.43 ns
+        - slow_bcs
+        - met
+      * - shifter_fall
+        - at most 50 ns
+        - 0.699 ns
+        - slow_high
+        - met
+      * - shifter_hold
+        - at most 100 mV
+        - 0.0414 mV
+        - fast_low
+        - met
+      * - mux_well_plan
+        - at most 150 mV
+        - 28 mV
+        - fast_low
+        - met
+      * - mux_drop
+        - at most 50 mV
+        - 9.42 mV
+        - slow_bcs
+        - met
+      * - mux_off
+        - at most 0.1 uA
+        - 0.0028 uA
+        - fast_wcs
+        - met
+      * - mux_bbm_gap
+        - at most 20 ns
+        - 3.58 ns
+        - fast_low
+        - met
+      * - mux_bbm_order
+        - at least 0 ns
+        - 1.72 ns
+        - slow_high
+        - met
+      * - mux_bbm_order_high
+        - at least 0 ns
+        - 1.71 ns
+        - slow_bcs
+        - met
+      * - mux_bbm_droop
+        - at most 100 mV
+        - 6.45 mV
+        - slow_bcs
+        - met
+      * - mux_bridge
+        - at most 2 uA
+        - 0.92 uA
+        - slow_bcs
+        - met
+      * - mux_quiescent
+        - at most 0.5 uA
+        - 0.282 uA
+        - fast_wcs
+        - met
+      * - comparator_common_mode
+        - at least 0.6 V
+        - none at slow_bcs, 0.688 V at slow_high
+        - slow_bcs
+        - not measured at slow_bcs, where the run stops at 15.5 us
+      * - comparator_headroom
+        - at most 0.8 V
+        - none at slow_bcs, 0.743 V at fast_wcs
+        - slow_bcs
+        - not measured at slow_bcs, where the run stops at 15.5 us
+      * - comparator_decision
+        - at most 200 ns
+        - none at slow_bcs, 2.44 ns at slow_high
+        - slow_bcs
+        - not measured at slow_bcs, where the run stops at 15.5 us
+      * - comparator_correct
+        - at least 1
+        - none at slow_bcs, 1 at the other three
+        - slow_bcs
+        - not measured at slow_bcs, where the run stops at 15.5 us
+      * - comparator_kickback
+        - at most 0.9 mV
+        - none at slow_bcs, 0.502 mV at fast_low
+        - slow_bcs
+        - not measured at slow_bcs, where the run stops at 15.5 us
+
+Measurement
+-----------
+
+Ramp settle time from the slower generator
+   The ramp bench took its time origin from the generator with the larger
+   final value. Where one source rose over 10 us and the other over 100 us,
+   and the slower one ended higher or equal, the origin fell at the end of
+   the slow ramp. The settle time then read 0 us, a figure that cannot
+   fail. This happened in order 2 at every corner (vs1 over 100 us to vdd,
+   vs2 over 10 us). The origin is now the first instant that the higher of
+   the two generators, taken point by point, reaches 2.2 V, or its final
+   value where that is 2.2 V or lower. The same tables then give 51.4 to
+   52.3 us in order 2. A test with two generators ending at 2.2 V on 10 us
+   and 100 us ramps, in both orders, holds the origin to the 10 us
+   generator's arrival within 20 ns.

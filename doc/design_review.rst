@@ -152,3 +152,87 @@ Second review
      - project row changeover_wide, 3.6 V to 2.2 V and back at the slow and
        fast corners. *open*: the slow corner still moves the outputs by
        5.07% (local sign-off run, schematic, design notes).
+
+Review of the first milestone as built
+--------------------------------------
+
+The circuit of the first milestone changed the plan in places that the
+earlier reviews had not seen: the self-biased well assist, the vddl detector
+latch, the break-before-make gate drivers, the bypass capacitors on pbias and
+pcasc, the restart on sel and the co-simulated logic. This review read the
+landed netlists and ran the landed benches at the three corners on the
+schematic. Each row names the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Without mismatch at the fast corner the search ended on code 7 at
+       2.04%, where the DAC's static sweep puts 10 uA between codes 7 and 8.
+       ical carries about 6.3 pF on 60 kOhm, and a 1.5 us slot left about
+       0.6 LSB of the bit-4 trial unsettled.
+     - high
+     - The slots of bits 5 to 0 are 2, 3, 3, 3, 3 and 2 cycles, and done
+       rises 54 cycles after start. The preamplifier's filter is sized for
+       the kickback alone. The fan-out bypass opens 3 to 6 us after cal_en
+       falls, so the calibration leg's switch-off no longer pulls the
+       outputs low while the calibrated value is read.
+     - project rows search_settling (``settle`` bench, at most 0.1 LSB at
+       every corner) and calibrated_nominal (system bench without mismatch,
+       at most 1.4% at every corner).
+   * - 15
+     - The calibration copy worked at other drain voltages than the outputs.
+       The seventh leg's cascode drain sat one PMOS diode below vdda, so the
+       copy leg sank more than an output and every output ended low.
+     - medium
+     - A replica-biased second cascode holds the seventh leg's drain near the
+       output level, and the PMOS diode and copy are cascoded from pcasc.
+     - project row copy_tracking (``copy`` bench, at most 0.3% on 3.6 V and
+       on 2.2 V at every corner).
+   * - 16
+     - A sel move in the last cycles of a search, or a sel pulse shorter
+       than a clock period, was never seen, so the search did not restart.
+     - medium
+     - Two toggles clocked by the rising and falling edges of sel record
+       every move, and a two-stage synchroniser brings it to the clock. Any
+       move before the last decision restarts the search at mid-scale, and
+       done rises three cycles after that decision. A move in those three
+       cycles is not seen, since the code is final by then.
+     - the logic bench's cases for a move before every decision and for
+       pulses between two clock edges, on the RTL and the mapped netlist,
+       and project rows search_late_sel_tt and search_late_sel_restart_tt
+       (system bench, sel 0.3 us before the last decision at the typical
+       corner).
+   * - 17
+     - The well assist drove current back into the lower source at power-up.
+       With vs1 on a 10 us ramp and vs2 on 100 us, 77 pC flowed into vs2 at
+       typical, 68 uA at the peak, because the assist took its bias from
+       vwell, decided wrongly near 1 V and tied the well to vs2.
+     - high
+     - A PMOS beside each assist buffer, its gate on one source and its
+       source on the other, holds the switch beside the lower source off
+       whenever the sources are a threshold apart. *open*: the assist still
+       acts before its bias is established (design notes).
+     - project rows ramp_backflow and unequal_ramps_backflow (``ramp``
+       bench, at most 2 uA into either source, both sources together on
+       10 us and 100 us ramps, and 10 us against 100 us in both orders, at
+       every corner), and ``test_ramp_origin_*`` in
+       ``tests/test_measure.py`` for the time origin of equal final values.
+   * - 18
+     - ``make typical`` failed on a fresh checkout, because it ran the eight
+       typical mismatch samples and three of them stopped in ngspice at a
+       latch decision. The rows calibrated, crossing, crossing_code and ramp
+       stayed open only because runs stopped.
+     - high
+     - The whole-IP benches cap the step at 10 ns and build the clock pin's
+       5 ns edges from ten stacked segments, which keep the step short while
+       the clock buffer switches (design notes). ``make typical`` runs the
+       typical case without the mismatch samples.
+     - the sign-off run in CI, in which every whole-IP run completed at
+       every corner and sample, and ``make typical`` on a clean clone.

@@ -85,7 +85,7 @@ def system_figures(table):
     """Figures of the system bench: calibration, changeover, quiescent current."""
     time = column(table, "time")
     done = done_time(table)
-    figures = dict.fromkeys(["cal_err_pct", "target_err_pct", "changeover_pct", "iq_ua", "uncal_err_pct", "code", "done_us"])
+    figures = dict.fromkeys(["cal_err_pct", "target_err_pct", "changeover_pct", "iq_ua", "uncal_err_pct", "code", "done_us", "search_us"])
 
     # Read the uncalibrated current from the start pin onwards
     start = first_crossing(time, column(table, "v(start)"), logic_high(table))
@@ -106,6 +106,12 @@ def system_figures(table):
     figures["iq_ua"] = -window_mean(time, supplies, *window) * 1e6
     figures["code"] = code_at(table, window[1])
     figures["done_us"] = done * 1e6
+    if start is not None:
+        figures["search_us"] = (done - start) * 1e6
+
+    # Print each calibrated output
+    for index, current in enumerate(currents):
+        figures[f"iout{index}_ua"] = current * 1e6
     return figures
 
 
@@ -123,19 +129,28 @@ def crossing_figures(table):
     return figures
 
 
+def ramp_origin(table):
+    """Return the instant the higher of the two source generators reaches 2.2 V, or its final value where that is 2.2 V or lower.
+
+    The higher generator is taken at every instant, so where both end at the
+    same level the faster ramp sets the origin.
+    """
+    higher = np.maximum(column(table, "v(vs1_source)"), column(table, "v(vs2_source)"))
+    return origin(column(table, "time"), higher)
+
+
 def ramp_figures(table, tolerance=0.01):
     """Figures of the ramp bench: time from the higher source reaching 2.2 V to every output settled."""
     time = column(table, "time")
     figures = dict.fromkeys(["settle_us", "cal_err_pct", "bridge_ua"])
 
-    # Take any current pushed back into a source as a bridge between the sources
+    # Take the largest current into either source over the whole run.
+    # ngspice counts a source's current positive when it flows into the
+    # source's positive terminal, so a positive value is current pushed back.
     backwards = [column(table, "i(vvs1)"), column(table, "i(vvs2)")]
     figures["bridge_ua"] = max(0.0, *(float(np.max(current)) for current in backwards)) * 1e6
 
-    # Take the origin from the generator of the higher source
-    generators = [column(table, "v(vs1_source)"), column(table, "v(vs2_source)")]
-    higher = max(generators, key=lambda values: values[-1])
-    instant = origin(time, higher)
+    instant = ramp_origin(table)
 
     done = done_time(table)
     if done is None or done + CALIBRATED_TO > time[-1]:

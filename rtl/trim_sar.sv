@@ -19,31 +19,95 @@ module trim_sar (
 
     localparam logic [5:0] MID_SCALE = 6'b100000;
 
+    // Decision counts within the search, one slot a bit
+    // The MSB trial starts from the settled mid-scale, and the steps of bits 4 to 1 need
+    // 2.5 us to settle to 0.1 LSB on ical's 0.38 us, so the slots are 2, 3, 3, 3, 3 and 2
+    // cycles from the MSB down.
+    localparam logic [4:0] DECIDE_5 = 5'd1;
+    localparam logic [4:0] DECIDE_4 = 5'd4;
+    localparam logic [4:0] DECIDE_3 = 5'd7;
+    localparam logic [4:0] DECIDE_2 = 5'd10;
+    localparam logic [4:0] DECIDE_1 = 5'd13;
+    localparam logic [4:0] DECIDE_0 = 5'd15;
+
+    // Raise done once the sel synchroniser has flushed after the last decision
+    localparam logic [4:0] FINISH = DECIDE_0 + 5'd3;
+
     logic [2:0] start_sync;
-    logic [2:0] sel_sync;
     logic [1:0] state;
     logic [4:0] count;
 
+    // sel edge capture
+    logic sel_rise_toggle;
+    logic sel_fall_toggle;
+    logic [2:0] sel_rise_sync;
+    logic [2:0] sel_fall_sync;
+
     logic start_edge;
+    logic listening;
     logic sel_moved;
     logic busy;
+    logic decide;
     logic [2:0] bit_index;
 
-    // Detect edges after two synchroniser stages
     assign start_edge = start_sync[1] & ~start_sync[2];
-    assign sel_moved = sel_sync[1] ^ sel_sync[2];
     assign busy = (state == SETTLE) || (state == SEARCH);
 
-    // Count bits down from the MSB, two cycles each
-    assign bit_index = 3'd5 - count[3:1];
+    // Listen for sel until the last decision
+    assign listening = (state == SETTLE) || ((state == SEARCH) && (count <= DECIDE_0));
 
+    // Toggle on every sel edge, however short the pulse
+    // The toggles run on sel itself, so a pulse between two clock edges still
+    // leaves a change behind for the synchronisers to find.
+    always_ff @(posedge sel or negedge rst_n) begin
+        if (!rst_n) begin
+            sel_rise_toggle <= 1'b0;
+        end else if (listening) begin
+            sel_rise_toggle <= ~sel_rise_toggle;
+        end
+    end
+
+    always_ff @(negedge sel or negedge rst_n) begin
+        if (!rst_n) begin
+            sel_fall_toggle <= 1'b0;
+        end else if (listening) begin
+            sel_fall_toggle <= ~sel_fall_toggle;
+        end
+    end
+
+    // Synchronise in two stages and keep a third to compare
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_sync <= 3'b000;
-            sel_sync <= 3'b000;
+            sel_rise_sync <= 3'b000;
+            sel_fall_sync <= 3'b000;
         end else begin
             start_sync <= {start_sync[1:0], start};
-            sel_sync <= {sel_sync[1:0], sel};
+            sel_rise_sync <= {sel_rise_sync[1:0], sel_rise_toggle};
+            sel_fall_sync <= {sel_fall_sync[1:0], sel_fall_toggle};
+        end
+    end
+
+    assign sel_moved = (sel_rise_sync[1] ^ sel_rise_sync[2]) | (sel_fall_sync[1] ^ sel_fall_sync[2]);
+
+    // Map the search count to its bit
+    always_comb begin
+        decide = 1'b1;
+        if (count == DECIDE_5) begin
+            bit_index = 3'd5;
+        end else if (count == DECIDE_4) begin
+            bit_index = 3'd4;
+        end else if (count == DECIDE_3) begin
+            bit_index = 3'd3;
+        end else if (count == DECIDE_2) begin
+            bit_index = 3'd2;
+        end else if (count == DECIDE_1) begin
+            bit_index = 3'd1;
+        end else if (count == DECIDE_0) begin
+            bit_index = 3'd0;
+        end else begin
+            bit_index = 3'd0;
+            decide = 1'b0;
         end
     end
 
@@ -76,17 +140,20 @@ module trim_sar (
                 SEARCH: begin
                     count <= count + 5'd1;
 
-                    // Decide the bit at the end of its second cycle
-                    if (count[0]) begin
+                    // Decide the bit at the end of its slot and try the next
+                    if (decide) begin
                         code[bit_index] <= comp;
                         if (bit_index != 3'd0) begin
                             code[bit_index - 3'd1] <= 1'b1;
-                        end else begin
-                            state <= HOLD;
-                            round <= 1'b1;
-                            cal_en <= 1'b0;
-                            done <= 1'b1;
                         end
+                    end
+
+                    // Finish once no sel move can still be in the synchronisers
+                    if (count == FINISH) begin
+                        state <= HOLD;
+                        round <= 1'b1;
+                        cal_en <= 1'b0;
+                        done <= 1'b1;
                     end
                 end
 

@@ -58,24 +58,11 @@ def bit_units(bit):
     return lines
 
 
-def wire_loads():
-    nets = ["pbias", "pcasc", "itrim", "fixed_top"]
-    loads = ["50f", "50f", "50f", "10f"]
-    for bit in range(6):
-        nets += [f"bit{bit}_top", f"bit{bit}_out"]
-        loads += ["5f", "5f"]
-    nets.append("half_out")
-    loads.append("5f")
-    lines = ["* wire loads"]
-    lines += [f"XW{index} {net} vss cparasitic c={load}" for index, (net, load) in enumerate(zip(nets, loads), start=1)]
-    return lines
-
-
 def netlist():
     blocks = [HEADER.rstrip("\n"), "\n".join(fixed_units())]
     blocks += ["\n".join(bit_units(bit)) for bit in range(6)]
     blocks.append(FOOTER.format(unit=UNIT, cascode=CASCODE).rstrip("\n"))
-    blocks.append("\n".join(wire_loads()) + "\n.ends trim_dac")
+    blocks[-1] += "\n.ends trim_dac"
     return "\n\n".join(blocks) + "\n"
 
 

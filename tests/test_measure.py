@@ -138,6 +138,9 @@ def test_system_figures(tmp_path, order):
     assert figures["uncal_err_pct"] == pytest.approx(15.0, rel=1e-6)
     assert figures["code"] == 22
     assert figures["done_us"] == pytest.approx(50, rel=1e-3)
+    assert figures["search_us"] == pytest.approx(45, rel=1e-3)
+    for index, value in enumerate(values):
+        assert figures[f"iout{index}_ua"] == pytest.approx(value * 1e6, rel=1e-6)
 
 
 def test_crossing_counts_code_moves(tmp_path):
@@ -164,6 +167,57 @@ def test_table_errors(tmp_path):
     path.write_text("time v(done)\n0 1\n1e-6 1\n2e-6 1\n")
     with pytest.raises(MeasureError):
         system.system_figures(read_table(path))
+
+
+@pytest.mark.parametrize("into, peak", [("i(vvs1)", 1.5e-6), ("i(vvs2)", 0.7e-6)])
+def test_ramp_bridge_reads_current_into_each_source(tmp_path, into, peak):
+    table = system_table(tmp_path / "ramp.txt", [10e-6] * 6)
+    time = table["time"]
+    table["v(vs1_source)"] = np.clip(time / 10e-6, 0, 1) * 3.0
+    table["v(vs2_source)"] = np.clip(time / 10e-6, 0, 1) * 2.9
+
+    # Deliver 20 uA from vs1 and 3.7 uA from vs2, and push a short pulse back into one
+    table["i(vvs1)"] = np.full_like(time, -20e-6)
+    table["i(vvs2)"] = np.full_like(time, -3.7e-6)
+    table[into] = np.where((time > 70e-6) & (time < 70.5e-6), peak, table[into])
+
+    assert system.ramp_figures(table)["bridge_ua"] == pytest.approx(peak * 1e6, rel=1e-6)
+
+
+def test_ramp_bridge_without_back_flow(tmp_path):
+    table = system_table(tmp_path / "ramp.txt", [10e-6] * 6)
+    time = table["time"]
+    table["v(vs1_source)"] = np.clip(time / 10e-6, 0, 1) * 3.0
+    table["v(vs2_source)"] = np.clip(time / 10e-6, 0, 1) * 2.9
+    assert system.ramp_figures(table)["bridge_ua"] == 0.0
+
+
+def ramp_table(path, first, second, finals=(2.2, 2.2)):
+    """Write a ramp table whose generators rise in the given times, with the outputs settled at 60 us."""
+    time = np.linspace(0, 130e-6, 13001)
+    columns = {"time": time, "v(vddl)": np.full_like(time, 1.2), "v(start)": np.where(time > 8e-6, 1.2, 0.0),
+               "v(done)": np.where(time > 50e-6, 1.2, 0.0), "v(vref_source)": np.full_like(time, 0.6),
+               "v(vs1_source)": np.clip(time / first, 0, 1) * finals[0],
+               "v(vs2_source)": np.clip(time / second, 0, 1) * finals[1],
+               "i(vvs1)": np.full_like(time, -20e-6), "i(vvs2)": np.full_like(time, -1e-6),
+               "i(vvddl)": np.full_like(time, -0.5e-6)}
+    for index in range(6):
+        columns[f"v(code{index})"] = np.zeros_like(time)
+        columns[f"i(vout{index})"] = np.where(time < 60e-6, -12e-6, -10e-6)
+    write_table(path, columns)
+    return read_table(path)
+
+
+@pytest.mark.parametrize("first, second", [(10e-6, 100e-6), (100e-6, 10e-6)])
+def test_ramp_origin_of_equal_finals(tmp_path, first, second):
+    table = ramp_table(tmp_path / "ramp.txt", first, second)
+    assert system.ramp_origin(table) == pytest.approx(10e-6, abs=20e-9)
+    assert system.ramp_figures(table)["settle_us"] == pytest.approx(50, abs=0.02)
+
+
+def test_ramp_origin_from_faster_lower_source(tmp_path):
+    table = ramp_table(tmp_path / "ramp.txt", 100e-6, 10e-6, finals=(3.0, 2.9))
+    assert system.ramp_origin(table) == pytest.approx(10e-6 * 2.2 / 2.9, abs=20e-9)
 
 
 @pytest.mark.parametrize("late", [0, 5])

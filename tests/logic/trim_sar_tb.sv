@@ -20,6 +20,10 @@ module trim_sar_tb;
     integer cycles;
     integer expected;
 
+    // Rising edges from start to each decision, bits 5 down to 0, and to done
+    localparam integer UNDISTURBED = 54;
+    integer decision_edge [6] = '{37, 40, 43, 46, 49, 51};
+
     trim_sar dut (.*);
 
     // Keep the bit while the trial code lies at or below the threshold
@@ -52,11 +56,49 @@ module trim_sar_tb;
         start = 1'b0;
     endtask
 
+    // Start a search and disturb sel at a given rising edge and offset
+    // A width below 1000 ns makes a pulse that lies between two clock edges.
+    task automatic disturb(input integer target, input integer edge_number, input integer offset,
+                           input integer width, input string what);
+        integer took;
+        threshold = target;
+        @(negedge clk);
+        #130 start = 1'b1;
+        took = 0;
+
+        // Wait for the edge before the disturbance
+        while (took < edge_number) begin
+            @(posedge clk);
+            took = took + 1;
+        end
+        #offset sel = ~sel;
+        if (width > 0) begin
+            #width sel = ~sel;
+        end
+
+        // Wait for done
+        while (!done && took < 400) begin
+            @(posedge clk);
+            #1 took = took + 1;
+        end
+        start = 1'b0;
+
+        // A restart shows as a later done with the same code
+        $display("%s: done after %0d rising edges, code %0d", what, took, code);
+        check(done && code == target, $sformatf("code %0d after %s", code, what));
+        check(took > UNDISTURBED, $sformatf("no restart, done after %0d rising edges after %s", took, what));
+        repeat (3) @(posedge clk);
+    endtask
+
     initial begin
         threshold = 40;
 
+        // Move sel while reset is held
+        #300 sel = 1'b1;
+        #400 sel = 1'b0;
+
         // Check every output after reset
-        #1700;
+        #1000;
         if ((^{code, round, cal_en, done}) === 1'bx) begin
             unknown_outputs = unknown_outputs + 1;
             $display("unknown output after reset: %b %b %b %b", code, round, cal_en, done);
@@ -66,37 +108,55 @@ module trim_sar_tb;
         repeat (3) @(posedge clk);
 
         // Sweep the threshold over every code boundary
+        $display("sweeping the threshold over every code boundary");
         for (integer target = -1; target < 64; target = target + 1) begin
             calibrate(target, cycles);
             expected = (target < 0) ? 0 : target;
             check(done, $sformatf("done for threshold %0d", target));
             check(code == expected, $sformatf("code %0d for threshold %0d", code, target));
             check(round && !cal_en, "round and cal_en after done");
-            check(cycles == 47, $sformatf("done after %0d rising edges", cycles));
+            check(cycles == UNDISTURBED, $sformatf("done after %0d rising edges", cycles));
             repeat (3) @(posedge clk);
         end
 
         // Hold the code while sel moves after done
+        $display("moving sel after done");
         sel = 1'b1;
         repeat (5) @(posedge clk);
         check(done && code == 63, "code held over sel after done");
-
-        // Restart when sel moves during the search
-        threshold = 20;
-        @(negedge clk);
-        start = 1'b1;
-        repeat (40) @(posedge clk);
-        check(cal_en && !done, "searching before the sel move");
         sel = 1'b0;
-        repeat (4) @(posedge clk);
-        #1 check(code == 6'b100000 && cal_en, "restart at mid-scale after the sel move");
-        cycles = 0;
-        while (!done && cycles < 200) begin
-            @(posedge clk);
-            #1 cycles = cycles + 1;
+        #300 sel = 1'b1;
+        #300 sel = 1'b0;
+        repeat (5) @(posedge clk);
+        check(done && code == 63, "code held over a sel pulse after done");
+
+        // Move sel in the last 200 ns before each decision
+        $display("moving sel before each decision");
+        for (integer index = 0; index < 6; index = index + 1) begin
+            disturb(21, decision_edge[index] - 1, 800, 0,
+                    $sformatf("sel move before the bit %0d decision", 5 - index));
         end
-        check(done && code == 20, "code after the restart");
-        start = 1'b0;
+
+        // Move sel in the cycle before the start of each slot
+        for (integer index = 0; index < 6; index = index + 1) begin
+            disturb(42, decision_edge[index] - 2, 10, 0,
+                    $sformatf("sel move early in the bit %0d slot", 5 - index));
+        end
+
+        // Pulse sel between two clock edges, both ways
+        $display("pulsing sel between two clock edges");
+        for (integer index = 0; index < 6; index = index + 1) begin
+            disturb(13, decision_edge[index] - 1, 100, 300,
+                    $sformatf("300 ns sel pulse in the bit %0d slot", 5 - index));
+        end
+        sel = 1'b1;
+        disturb(50, decision_edge[5] - 1, 600, 100, "100 ns low sel pulse in the bit 0 slot");
+        disturb(50, 20, 200, 50, "50 ns low sel pulse in the settling wait");
+        sel = 1'b0;
+
+        // Calibrate undisturbed after the pulses
+        calibrate(30, cycles);
+        check(done && code == 30 && cycles == UNDISTURBED, "undisturbed search after the pulses");
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
