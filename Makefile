@@ -9,13 +9,14 @@ SAR_PORTS := clk rst_n start sel comp code0 code1 code2 code3 code4 code5 round 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all synth cosim layout picture logic pytest signoff typical test setup clean flipflop-stop crossings extracted
+.PHONY: all synth cosim model verilator layout picture logic flow extraction pytest signoff typical test setup clean flipflop-stop crossings extracted \
+	sweep-mismatch sweep-temperature plots model-fit
 
 all: synth cosim layout
 
 # Python packages that the measurements import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 # Trim logic as kit cells
 $(SYNTH)/typ.lib: $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -37,6 +38,32 @@ $(COSIM)/trim_sar.vvp: rtl/trim_sar.sv benches/trim_sar_cosim.sv
 	iverilog -g2012 -o $@ benches/trim_sar_cosim.sv rtl/trim_sar.sv
 
 cosim: $(COSIM)/trim_sar.vvp
+
+# Verilog-A model
+MODEL := build/model
+
+$(MODEL)/originbias.osdi: model/originbias.va
+	@mkdir -p $(MODEL)
+	openvaf $< -o $@
+
+model: $(MODEL)/originbias.osdi
+
+# Trim logic for co-simulation in Verilator
+# vlnggen names its library after the first source ending in .v, and these end in .sv,
+# so rename the .so it leaves. The RTL's asynchronous reset acts on an edge and the pin is
+# already low when a run begins, so build with --x-initial-edge, which resets the flip-flops.
+VERILATOR := build/verilator
+
+$(VERILATOR)/trim_sar_vectors.so: rtl/trim_sar.sv benches/trim_sar_vectors.sv
+	@mkdir -p $(VERILATOR)
+	@rm -f $(VERILATOR)/.so $@
+	@echo "building trim_sar_vectors in Verilator, log in $(VERILATOR)/build.log"
+	cd $(VERILATOR) && ngspice vlnggen -- -j 2 --x-initial-edge --top-module trim_sar_vectors \
+		$(CURDIR)/benches/trim_sar_vectors.sv $(CURDIR)/rtl/trim_sar.sv < /dev/null > build.log 2>&1
+	@test -f $(VERILATOR)/.so || { tail -20 $(VERILATOR)/build.log; echo "error: vlnggen built no library"; exit 1; }
+	mv $(VERILATOR)/.so $@
+
+verilator: $(VERILATOR)/trim_sar_vectors.so
 
 # Logic benches in Icarus, on the RTL and on the mapped netlist
 logic: $(SYNTH)/trim_sar.json
@@ -65,15 +92,31 @@ $(LAYOUT)/core.gds: layout/core.tcl $(CORE_CIRCUITS) scripts/finish_layout.py
 
 layout: $(LAYOUT)/core.gds
 
+# Extracted core for the whole-IP benches
+# Magic's extraction draws every unit and dummy as a device of its own. Drop the
+# shorted dummies and merge the units that the schematic holds as one instance,
+# so that the whole-IP benches evaluate as many devices as on the schematic.
+EXTRACTED := build/extracted
+
+$(EXTRACTED)/core_reduced.spice: $(LAYOUT)/core.gds scripts/merge_extracted.py circuits/core.sp
+	signoff extract signoff/core.toml core
+	$(PYTHON) scripts/merge_extracted.py $(EXTRACTED)/core.spice circuits/core.sp core $@
+
+extraction: $(EXTRACTED)/core_reduced.spice
+
 # Picture of the core for the documentation
 picture: $(LAYOUT)/core.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/core_layout.png
+
+# Trim logic through the kit's OpenROAD flow
+flow:
+	bash flow/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole
-signoff: synth cosim layout
+signoff: synth cosim model layout extraction
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -83,7 +126,7 @@ signoff: synth cosim layout
 typical: synth cosim
 	signoff sim signoff/originbias.toml system --corner tt --samples 0
 
-test: setup synth cosim layout logic pytest signoff
+test: setup synth cosim model layout extraction logic pytest signoff
 
 # The whole IP with the extracted core, outside CI
 # Run the system bench without mismatch at each corner with the core's
@@ -125,3 +168,28 @@ flipflop-stop:
 		grep -E "reached_us|timestep too small|simulation aborted" $$folder/run.log | head -3 \
 			|| echo "no outcome in $$folder/run.log"; \
 	done
+
+# Long sweeps of the model, outside CI
+# PARAMETERS names a folder searched for model_parameters.json, one corner each,
+# which the model bench writes into its run folders (make model-fit).
+PARAMETERS ?= build/model_fit
+SWEEPS := build/sweeps
+MISMATCH_RUNS := 200
+MISMATCH_SEED := 1
+
+model-fit: synth cosim model
+	signoff sim signoff/originbias.toml model --corner tt,slow,fast --samples 0 \
+		-j $(or $(JOBS),2) --out $(PARAMETERS) | tee $(PARAMETERS).txt
+
+sweep-mismatch: $(VERILATOR)/trim_sar_vectors.so $(MODEL)/originbias.osdi
+	$(PYTHON) scripts/sweep_mismatch.py $(PARAMETERS) --runs $(MISMATCH_RUNS) --seed $(MISMATCH_SEED) \
+		--jobs $(or $(JOBS),2) --out $(SWEEPS)
+
+sweep-temperature: $(VERILATOR)/trim_sar_vectors.so $(MODEL)/originbias.osdi
+	$(PYTHON) scripts/sweep_temperature.py $(PARAMETERS) --out $(SWEEPS)
+
+# Datasheet pictures from the last sweeps
+plots:
+	$(PYTHON) scripts/plot_temperature.py $(SWEEPS)/temperature --out doc/model_current_temperature.png
+	$(PYTHON) scripts/plot_mismatch.py $(SWEEPS)/mismatch_seed$(MISMATCH_SEED)_runs$(MISMATCH_RUNS) \
+		--out doc/model_mismatch_error.png
