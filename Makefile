@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all synth cosim model verilator layout picture logic flow extraction pytest signoff typical test setup clean flipflop-stop crossings extracted \
-	sweep-mismatch sweep-temperature plots model-fit
+	sweep-mismatch sweep-temperature plots model-fit plot-runs
 
 all: synth cosim layout
 
@@ -65,16 +65,20 @@ $(VERILATOR)/trim_sar_vectors.so: rtl/trim_sar.sv benches/trim_sar_vectors.sv
 
 verilator: $(VERILATOR)/trim_sar_vectors.so
 
-# Logic benches in Icarus, on the RTL and on the mapped netlist
-logic: $(SYNTH)/trim_sar.json
+# Logic benches
+# Run the reset test and the short bench in Icarus, on the RTL and on the mapped
+# netlist, then the trim logic against the Verilog-A model in ngspice, which adds
+# up the failed checks of all three.
+logic: $(SYNTH)/trim_sar.json $(COSIM)/trim_sar.vvp $(MODEL)/originbias.osdi
 	@mkdir -p $(LOGIC)
 	@echo "trim_sar bench on the RTL"
 	iverilog -g2012 -o $(LOGIC)/rtl.vvp rtl/trim_sar.sv tests/logic/trim_sar_tb.sv
-	vvp -n $(LOGIC)/rtl.vvp | tee $(LOGIC)/rtl.log
+	vvp -n $(LOGIC)/rtl.vvp > $(LOGIC)/rtl.log
 	@echo "trim_sar bench on the mapped netlist"
 	iverilog -g2012 -gno-specify -o $(LOGIC)/gate.vvp $(STDCELL)/verilog/sg13g2_udp.v \
 		$(STDCELL)/verilog/sg13g2_stdcell.v $(SYNTH)/trim_sar.v tests/logic/trim_sar_tb.sv 2> $(LOGIC)/gate.warnings
-	vvp -n $(LOGIC)/gate.vvp | tee $(LOGIC)/gate.log
+	vvp -n $(LOGIC)/gate.vvp > $(LOGIC)/gate.log
+	$(PYTHON) -m measure.logic_bench $(LOGIC) --jobs 1 --icarus $(LOGIC)/rtl.log $(LOGIC)/gate.log
 
 # Drawn core, from its Magic script
 LAYOUT := build/layout
@@ -188,8 +192,21 @@ sweep-mismatch: $(VERILATOR)/trim_sar_vectors.so $(MODEL)/originbias.osdi
 sweep-temperature: $(VERILATOR)/trim_sar_vectors.so $(MODEL)/originbias.osdi
 	$(PYTHON) scripts/sweep_temperature.py $(PARAMETERS) --out $(SWEEPS)
 
-# Datasheet pictures from the last sweeps
+# Runs behind the datasheet pictures, outside CI
+# Run the system and crossing benches at tt on the extracted core, and the
+# common well's DC sweeps, whose deck scripts/plots.toml adds.
+PLOT_RUNS := build/plot_runs
+
+plot-runs: synth cosim layout extraction
+	signoff sim scripts/plots.toml system crossing well_curve --corner tt --samples 0 \
+		-j $(or $(JOBS),2) --out $(PLOT_RUNS) | tee $(PLOT_RUNS).txt
+
+# Datasheet pictures from the last runs and sweeps
 plots:
 	$(PYTHON) scripts/plot_temperature.py $(SWEEPS)/temperature --out doc/model_current_temperature.png
 	$(PYTHON) scripts/plot_mismatch.py $(SWEEPS)/mismatch_seed$(MISMATCH_SEED)_runs$(MISMATCH_RUNS) \
 		--out doc/model_mismatch_error.png
+	$(PYTHON) scripts/plot_dac_transfer.py $(PARAMETERS)/spec/model/tt --out doc/dac_transfer.png
+	$(PYTHON) scripts/plot_changeover.py $(PLOT_RUNS)/spec/system/tt --out doc/changeover.png
+	$(PYTHON) scripts/plot_crossing.py $(PLOT_RUNS)/spec/crossing --out doc/crossing.png
+	$(PYTHON) scripts/plot_well.py $(PLOT_RUNS)/spec/well_curve --out doc/well.png

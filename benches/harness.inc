@@ -3,10 +3,11 @@
 .include logic_cosim.inc
 
 * simulator settings
-* Hold reltol at 1e-4 and cap the step at 10 ns. Looser settings let a
-* Newton step run away in the multiplexer's weak loops during the ramp,
-* or in a regenerating latch at a clock edge (design notes).
-.options method=gear reltol=1e-4 klu
+* Cap the step at 10 ns. Without the cap a Newton step ran away in the
+* multiplexer's weak loops during the ramp, or in a regenerating latch at a
+* clock edge (design notes). Each deck that includes the harness sets its
+* own .options line, since the transistor-level logic needs a tighter
+* reltol than the co-simulated logic.
 .param step_cap=10n
 
 * logic supply

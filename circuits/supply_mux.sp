@@ -87,8 +87,11 @@ XMAH2 sense2 higher1 hyst vwell sg13_hv_pmos w=1u l=0.45u ng=1 m=1 $ switch only
 * decision buffers on vwell, higher2 high while vs2 is the higher source
 XMAI1P higher1 sense2 vwell vwell sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 $ small inverter
 XMAI1N higher1 sense2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ small inverter
-XMAI2P higher2 higher1 vwell vwell sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 $ small inverter
-XMAI2N higher2 higher1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ small inverter
+* Put the second inverter's threshold near the top, so that the switch
+* beside vs1 makes only once higher1 has broken the switch beside vs2,
+* and breaks as soon as higher1 starts to fall.
+XMAI2P higher2 higher1 vwell vwell sg13_hv_pmos w=1u l=0.45u ng=1 m=1 $ strong, puts the threshold near the top
+XMAI2N higher2 higher1 vss vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ weak, a slow fall delays the make
 
 * Hold the switch beside the lower source off whenever the sources are a
 * threshold apart, which is where M5 or M6 carries the well. Below about

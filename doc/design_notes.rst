@@ -6,8 +6,8 @@ the fix that the design now carries.
 
 Every figure in these notes comes from the schematic in ngspice runs of the
 bench that the note names, unless the note says that it comes from the
-extracted core. The figures before the core was drawn include the blocks'
-estimated wire loads. No model exists yet. A "local run" is a run on this
+extracted core or from the model. The figures before the core was drawn
+include the blocks' estimated wire loads. A "local run" is a run on this
 machine outside CI, either of the bench deck alone or of ``signoff sim`` or
 ``signoff run``.
 
@@ -109,6 +109,33 @@ Starved assist buffers and pass gate clamps
    at slow_bcs through the same fallback. All three were dropped. The
    assist's bias still comes from the well, so it still decides late, but
    its guess can no longer tie the well to a source far below the other.
+
+Back-flow into vs2 on the drawn core
+   With the extracted core in the ramp bench, both sources rising together
+   on 10 us ramps drove 5.10 uA into vs2 at tt and 3.87 uA at fast, where
+   the schematic gave 1.08 uA (``signoff sim`` of the ramp bench, local
+   runs, 5.12 uA at tt with reltol 1e-4). A run of the same case that saved
+   the multiplexer's nodes showed the cause. At 7.49 us, with vs1 at
+   2.25 V and vs2 at 2.17 V, the assist's decision moved to vs1. higher2
+   fell and turned the switch beside vs1 on while higher1 was still at
+   about 1.15 V, so the switch beside vs2 still conducted, and for about
+   20 ns the well, now pulled up to vs1, drove current through it into
+   vs2. The second inverter of the decision had its threshold below
+   mid-rail, so it made the new switch before the old one had broken.
+   Three attempts are recorded.
+
+   1. A second inverter with a 2 um PMOS and a 0.3 by 4 um NMOS, dropped:
+      0.70 uA at tt, 0.74 uA at fast and 0.17 uA at slow, but the well
+      bench's droop at the slow corner rose from 15.2 to 131.6 mV (sel on
+      vs2 at 3.3 V), as the band in which neither switch conducts widened.
+   2. The tracks of higher1 and higher2, side by side in the layout with
+      26.8 fF between them, moved apart to 1.3 fF, with the first
+      inverter, dropped: 6.97 uA at tt.
+   3. A second inverter with a 1 um PMOS and a 0.3 by 2 um NMOS, kept:
+      1.61 uA at tt, 1.44 uA at fast and 0.17 uA at slow, and the well
+      bench unchanged at 24.6, 15.2 and 28.0 mV, with every row of the
+      muxramp bench as before (local runs of the ramp, well and muxramp
+      benches at the three corners).
 
 Well sweeps that fell back to a transient operating point
    After the assist change, the well bench at the crossing corner slow_bcs
@@ -593,12 +620,35 @@ A changeover that moves the outputs more on the drawn core
 Run time of the system bench on the extracted core
    The first system run at tt on the extracted core took 341 s of wall time
    on one thread, and the run on the final layout 409 s with other work on
-   the machine, against about 150 CPU s on the schematic. The final
-   extraction holds 8010 fF of wiring over 624 drawn devices, and its
-   capacitors add nodes that ngspice must solve. At that rate the whole-IP
-   runs of CI would take several CPU hours, so CI simulates the core's
-   schematic in the whole-IP benches, and the extracted core stays on the
-   pending list.
+   the machine, against about 150 CPU s on the schematic. Magic's netlist
+   holds each unit, finger and dummy of the matched arrays as a device of
+   its own, 610 MOS devices where the schematic has 274, and ngspice spends
+   its time evaluating PSP devices. ``scripts/merge_extracted.py`` now
+   reduces the extraction before the benches read it. It drops the 99
+   dummies whose four terminals sit on one net, and merges the units that
+   the schematic holds as one instance with m, keeping Magic's wiring and
+   capacitors. That leaves 298 devices, as many as the schematic's 274 MOS
+   and 24 passives. The system run at tt on the reduced netlist took 245
+   CPU s a case (``signoff sim`` of the system bench at tt without
+   mismatch, five cases in 20.4 CPU minutes), as on the schematic, so every
+   whole-IP bench in CI now simulates the extracted core.
+
+Merged units that lost their fingers
+   The first reduced netlist gave a mid-scale current of 11.768 uA where
+   Magic's full netlist gives 11.527 uA (core bench at tt, local runs of
+   ``signoff sim`` with each netlist), and the system run at tt ended on
+   code 20 at 1.16% where the full netlist ends on code 22. The merge wrote
+   the schematic's total width and m but dropped its ng, so a pass device
+   drawn as 8 units of two 5 um fingers became 8 units of one 10 um finger,
+   and the reference's 40 um NMOS of four fingers one finger of 40 um. PSP's
+   narrow-width terms then moved every current. The merged device now takes
+   every size parameter of the schematic's instance, ng included, and only
+   its junctions from the drawing. The core bench then gives 11.527 uA with
+   either netlist, and the system run at tt ends on code 22 at 0.19%, as on
+   Magic's full netlist. The merge also fails now when the drawn units do
+   not add up to the schematic's width, and it adds each unit's drain and
+   source junctions to the node that they sit on where a unit is drawn
+   with its drain and source swapped.
 
 Benches and CI
 --------------
@@ -617,6 +667,24 @@ A CI script that stopped at its first check
    inside a parameter expansion, and bash read it as an open quote, so CI
    stopped with "unexpected EOF" before it ran anything. The message now
    has no apostrophe, and ``bash -n .ci/run`` reads the script.
+
+Run time of the whole-IP benches
+   A system run at tt took 244 CPU s on one thread against its budget of
+   150 s, and the CI run of the second milestone 261 CPU minutes against
+   200. Three attempts are recorded.
+
+   1. Clock edges of five 1 ns segments in place of ten of 0.5 ns,
+      dropped: the run still took about 27,000 time points and about
+      4 minutes.
+   2. 1 ns delays in the bridges between the logic and the analog nodes,
+      dropped: no gain.
+   3. reltol 1e-3 in place of 1e-4 in the system, ramp and crossing
+      benches, kept: a system run at tt took 168 CPU s against 229 s with
+      the same figures within 0.001%. Every one of the 62 runs of the three
+      benches at the three corners, mismatch samples included, completed
+      in 148 CPU minutes, and the ramp bench gave the same figures at tt
+      and fast as at 1e-4 within 0.7% (local runs). The system_cells
+      bench, with the kit's flip-flops, stays at 1e-4.
 
 Corner crossings
 ----------------
@@ -798,6 +866,116 @@ vdda. That case is on the pending list.
         - none at slow_bcs, 0.502 mV at fast_low
         - slow_bcs
         - not measured at slow_bcs, where the run stops at 15.5 us
+
+Model
+-----
+
+The figures of this section come from the model bench of
+``make model-fit`` (``signoff sim`` of the bench model at tt, slow and fast
+without the whole-IP mismatch samples, local run), whose block runs and
+transistor calibration simulate the extracted core.
+
+Model blocks that failed their operating point under mismatch
+   The model bench's first block deck held the six outputs and ical with
+   constant sources at their working levels, while the supplies rose from
+   0 V. With the mismatch sections of the kit's libraries switched on,
+   ngspice found no operating point for some seeds of the short mismatch
+   run. The held pins now ramp with the supplies, as the radio's bias
+   inputs do, so the operating point starts from 0 V everywhere and the
+   transient brings the core up as the whole-IP benches do. Every seed of
+   the short mismatch run completes at the three corners.
+
+Code sweep tables that later runs overwrote
+   Every block deck of the model bench wrote its currents to one table,
+   blocks.txt, so the code sweep's table was gone once the mid-scale and
+   mismatch runs had finished, and the DAC transfer picture could not be
+   drawn from the run folder. The fits were right, since each run was read
+   before the next started. Each block deck now writes a table of its own
+   name (sweep.txt, midscale_-40c.txt and so on).
+
+Agreement with the transistors
+   The fitted parameters and both calibrations at each corner are below.
+   The model's comparator has no offset and its copy has the fitted gain,
+   so it ends on the code that an ideal search of the fitted line would
+   pick. The transistors end on the same code at every corner, and the
+   worst output differs by at most 0.36%, against 1.5% in the row
+   model_agreement.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - Mid-scale current, transistors
+        - 11.543 uA
+        - 8.294 uA
+        - 15.212 uA
+      * - Trim step
+        - 1.459%
+        - 1.461%
+        - 1.449%
+      * - Temperature slope at mid-scale
+        - 3044 ppm/C
+        - 3831 ppm/C
+        - 2588 ppm/C
+      * - Copy gain against the outputs
+        - -0.005%
+        - 0.006%
+        - -0.010%
+      * - Output sigma, six samples
+        - 0.26%
+        - 0.36%
+        - 0.20%
+      * - Copy sigma, six samples
+        - 0.29%
+        - 0.40%
+        - 0.23%
+      * - Code, transistors and model
+        - 22 and 22
+        - 45 and 45
+        - 7 and 7
+      * - Calibrated current, transistors
+        - 10.019 uA
+        - 9.994 uA
+        - 9.886 uA
+      * - Calibrated current, model
+        - 10.028 uA
+        - 9.991 uA
+        - 9.922 uA
+      * - model.error_pct
+        - 0.084%
+        - 0.031%
+        - 0.362%
+
+Drift over temperature, a stretch row
+   After calibration at 27 C the model's outputs rise from about 7.9 uA at
+   -40 C to about 11.7 uA at 85 C, 3044 ppm/C at tt, 3049 ppm/C at slow
+   and 3044 ppm/C at fast (``make sweep-temperature``, model with the
+   parameters of ``make model-fit``), against 1000 ppm/C in the stretch row
+   drift. The beta multiplier sets its current from the thermal voltage
+   across the rppd degeneration, so the current is nearly proportional to
+   absolute temperature, which alone gives 1/300 K, about 3300 ppm/C at
+   27 C. Meeting the stretch row needs a current that falls with
+   temperature added to the reference, such as one set by a base-emitter
+   voltage across a resistor. That is a new reference, with its own
+   start-up and supply rows, and it was not attempted. The stretch row
+   gates nothing and is printed in CI with its figure.
+
+Trim logic flow
+---------------
+
+Density rules on a block that is not a die
+   The kit's KLayout deck of the OpenROAD flow checks the global density of
+   every metal and of active area over the whole layout. On the 140 um die
+   of trim_sar alone it reported 15 density and fill violations, and 13
+   with the flow's metal fill switched on, while the routing itself had no
+   violation (``bash flow/run.sh`` with the density rules on, local runs).
+   These rules judge the fill of a finished die, and trim_sar sits inside
+   the radio's die, whose fill is set at its top level. ``flow/run.sh``
+   therefore runs the deck with its density rules off, and the pending list
+   says so in the row flow_density.
 
 Measurement
 -----------

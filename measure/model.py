@@ -74,6 +74,13 @@ def header_at(text, temperature=None, seed=None):
         lines.append(line)
     if seed is not None and not any(line.startswith(".option seed") for line in lines):
         lines.append(f".option seed={seed}")
+
+    # Refuse a header that would leave the run at another temperature or without mismatch
+    if temperature is not None and f".temp {temperature:g}" not in lines:
+        raise MeasureError("the corner's header sets no .temp line to change")
+    if seed is not None and not any(line.split()[-1:] and line.split()[-1].endswith("_mismatch")
+                                    for line in lines if line.startswith(".lib")):
+        raise MeasureError("the corner's header holds no library with a mismatch section")
     return "\n".join(lines) + "\n"
 
 
@@ -100,10 +107,10 @@ def flatten(path, substitutions=None, seen=None):
 
 def replace_parameter(text, name, value):
     """Set one .param line of a deck, failing when the deck has none of that name."""
-    pattern = re.compile(rf"^\.param {name}=.*$", re.MULTILINE)
+    pattern = re.compile(rf"^(\.param\b.*?\s){name}=(\{{[^}}]*\}}|\S+)", re.MULTILINE)
     if not pattern.search(text):
         raise MeasureError(f"the deck sets no parameter {name}")
-    return pattern.sub(f".param {name}={value}", text)
+    return pattern.sub(lambda match: f"{match.group(1)}{name}={value}", text)
 
 
 def run_ngspice(folder, name, deck):
@@ -141,21 +148,21 @@ def sweep_sources(vddl):
     return "\n".join(lines)
 
 
-def blocks_deck(header, netlist, stimulus, stop):
-    """Return a deck of the core and the fan-out under a code stimulus."""
+def blocks_deck(header, netlist, stimulus, stop, table="blocks"):
+    """Return a deck of the core and the fan-out under a code stimulus, writing its currents to table.txt."""
     blocks = flatten(ROOT / "benches/model_blocks.inc")
     probes = " ".join([f"i(vout{index})" for index in range(OUTPUTS)] + ["i(vical)"])
     return (f"* originbias blocks for the model\n{header}\n.include {netlist}\n{blocks}\n{stimulus}\n"
             f".options method=gear reltol=1e-4 gmin=1e-12\n"
             f".tran 0.1u {stop:g} 0 50n\n"
             f".control\nset wr_vecnames\nset wr_singlescale\nsave {probes}\nrun\n"
-            f"wrdata blocks.txt {probes}\n.endc\n.end\n")
+            f"wrdata {table}.txt {probes}\n.endc\n.end\n")
 
 
 def block_currents(folder, name, deck, instants):
     """Run a block deck and return the mean output and the copy at each instant."""
     run_ngspice(folder, name, deck)
-    table = read_table(folder / "blocks.txt")
+    table = read_table(folder / f"{name}.txt")
     time = column(table, "time")
     outputs = np.array([np.abs(column(table, f"i(vout{index})")) for index in range(OUTPUTS)])
     copy = np.abs(column(table, "i(vical)"))
@@ -301,15 +308,16 @@ def main():
     # Sweep the code on the blocks
     instants = [SWEEP_START + (code + 1) * SWEEP_STEP for code in range(CODES)]
     outputs, copies = block_currents(folder, "sweep", blocks_deck(header, corner["netlist"], sweep_sources(vddl),
-                                                                instants[-1] + 0.2e-6), instants)
+                                                                instants[-1] + 0.2e-6, "sweep"), instants)
     parameters = fit_transfer(range(CODES), outputs.mean(axis=1), copies)
 
     # Read mid-scale at both ends of the temperature range
     middles = []
     for temperature in TEMPERATURES:
+        name = f"midscale_{temperature:+.0f}c"
         deck = blocks_deck(header_at(header, temperature=temperature), corner["netlist"],
-                           bit_sources(31, True, vddl), HOLD_STOP)
-        each, _ = block_currents(folder, f"midscale_{temperature:+.0f}c", deck, [HOLD_STOP])
+                           bit_sources(31, True, vddl), HOLD_STOP, name)
+        each, _ = block_currents(folder, name, deck, [HOLD_STOP])
         middles.append(float(each.mean()))
     parameters["temperature_slope"] = fit_temperature(TEMPERATURES, middles, parameters["mid_current"])
     parameters["fit_temperature"] = corner["temperature"]
@@ -317,8 +325,9 @@ def main():
     # Draw a short mismatch run at mid-scale
     samples = []
     for seed in MISMATCH_SEEDS:
-        deck = blocks_deck(header_at(header, seed=seed), corner["netlist"], bit_sources(31, True, vddl), HOLD_STOP)
-        each, copy = block_currents(folder, f"mismatch_{seed}", deck, [HOLD_STOP])
+        name = f"mismatch_{seed}"
+        deck = blocks_deck(header_at(header, seed=seed), corner["netlist"], bit_sources(31, True, vddl), HOLD_STOP, name)
+        each, copy = block_currents(folder, name, deck, [HOLD_STOP])
         samples.append(list(each[0]) + [copy[0]])
     parameters["output_sigma"], parameters["copy_sigma"] = fit_spread(samples)
 

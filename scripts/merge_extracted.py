@@ -83,12 +83,16 @@ def group_key(nodes, model, parameters):
 
 
 def schematic_instances(schematic, cell):
-    """Return {key: [(w, l, m) of each instance]} of the schematic's MOS devices."""
+    """Return {key: [parameters of each instance]} of the schematic's MOS devices."""
     instances = defaultdict(list)
     for nodes, model, parameters in flatten(read_subcircuits(schematic), cell):
-        size = (parameters["w"], parameters["l"], int(float(parameters.get("m", "1"))))
-        instances[group_key(nodes, model, parameters)].append(size)
+        instances[group_key(nodes, model, parameters)].append(dict(parameters))
     return instances
+
+
+def swapped(nodes, first):
+    """Tell whether a unit's drain sits on the first unit's source."""
+    return nodes[0] != first[0]
 
 
 def reduce(extracted_lines, schematic_counts):
@@ -122,17 +126,29 @@ def reduce(extracted_lines, schematic_counts):
         if len(units) == 1 or len(instances) != 1:
             devices.extend(" ".join(words) for words, _ in units)
             continue
-        width, length, multiplier = instances[0]
-        if abs(parse_value(width) * multiplier - drawn_width) > 0.01 * drawn_width:
-            devices.extend(" ".join(words) for words, _ in units)
-            continue
+        schematic = instances[0]
+        multiplier = int(float(schematic.get("m", "1")))
+        schematic_width = parse_value(schematic["w"]) * multiplier
+        if abs(schematic_width - drawn_width) > 0.01 * drawn_width:
+            raise NetlistError(f"{len(units)} drawn units of {units[0][0][0]} add up to w={drawn_width * 1e6:.4g}u "
+                               f"where the schematic has {schematic_width * 1e6:.4g}u")
 
-        # Take the schematic's instance, with the drawn junctions shared among its m copies
+        # Add up the junctions, each on the node of the first unit that it sits on
+        first = [node.lower() for node in units[0][0][1:5]]
+        totals = dict.fromkeys(JUNCTION_KEYS, 0.0)
+        for words, parameters in units:
+            nodes = [node.lower() for node in words[1:5]]
+            flip = swapped(nodes, first)
+            for name in JUNCTION_KEYS:
+                source = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[name] if flip else name
+                totals[name] += parse_value(parameters[source])
+
+        # Take the schematic's instance, fingers included, with the drawn junctions shared among its m copies
         words = units[0][0]
-        totals = {name: sum(parse_value(parameters[name]) for _, parameters in units) for name in JUNCTION_KEYS}
         sizes = " ".join(f"{name}={totals[name] / multiplier:.6g}" for name in JUNCTION_KEYS)
-        devices.append(f"{words[0]}_merged {' '.join(words[1:6])} {sizes} w={width} l={length} "
-                       f"m={multiplier} pre_layout=0")
+        schematic_sizes = " ".join(f"{name}={value}" for name, value in schematic.items()
+                                   if name not in JUNCTION_KEYS and name != "pre_layout")
+        devices.append(f"{words[0]}_merged {' '.join(words[1:6])} {sizes} {schematic_sizes} pre_layout=0")
         merged += len(units) - 1
 
     # Put the devices ahead of the parasitics, after the subcircuit line

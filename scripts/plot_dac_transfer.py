@@ -45,15 +45,15 @@ def check_deck(deck):
     if not deck.is_file():
         raise PlotError(f"{deck}: no such deck")
     text = deck.read_text(errors="replace")
-    if not re.search(r"^wrdata blocks\.txt\b", text, re.MULTILINE):
-        raise PlotError(f"{deck} writes no blocks.txt, so it is not the model bench's code sweep")
+    if not re.search(r"^wrdata sweep\.txt\b", text, re.MULTILINE):
+        raise PlotError(f"{deck} writes no sweep.txt, so it is not the model bench's code sweep")
     if not re.search(r"^Vcode5 code5_source 0 pulse\(", text, re.MULTILINE):
         raise PlotError(f"{deck} does not step the code pins, so it is not the model bench's code sweep")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plots the trim DAC's transfer from the model bench's code sweep.")
-    parser.add_argument("run", help="run folder of the model bench, or a folder holding sweep.sp and blocks.txt")
+    parser.add_argument("run", help="run folder of the model bench, or a folder holding sweep.sp and sweep.txt")
     parser.add_argument("--out", required=True, help="picture to write, under 80 kB")
     arguments = parser.parse_args(argv)
 
@@ -66,7 +66,7 @@ def main(argv=None):
     print(f"the sweep simulated the {source}", flush=True)
 
     # Read each code's currents
-    table = read_table(case / "blocks.txt")
+    table = read_table(case / "sweep.txt")
     outputs, copies = code_currents(table)
     means = outputs.mean(axis=1)
     codes = np.arange(CODES)

@@ -76,16 +76,16 @@ def sweep_folder(folder, stop=None):
     for index in range(6):
         columns[f"i(vout{index})"] = -output
     columns["i(vical)"] = -output * 1.001
-    write_table(folder / "blocks.txt", columns)
+    write_table(folder / "sweep.txt", columns)
     (folder / "sweep.sp").write_text("* sweep\n.include cells.spice\n"
                                      "Vcode5 code5_source 0 pulse(0 1.2 94u 2n 2n 64u 128u)\n"
-                                     "wrdata blocks.txt i(vout0)\n.end\n")
+                                     "wrdata sweep.txt i(vout0)\n.end\n")
     write_cells(folder)
 
 
 def test_dac_known_answer(tmp_path):
     sweep_folder(tmp_path)
-    outputs, copies = plot_dac_transfer.code_currents(read_table(tmp_path / "blocks.txt"))
+    outputs, copies = plot_dac_transfer.code_currents(read_table(tmp_path / "sweep.txt"))
     expected = 5e-6 + np.arange(64) * 0.2e-6
     assert outputs.shape == (64, 6)
     assert outputs[:, 3] == pytest.approx(expected, rel=1e-6)
@@ -111,7 +111,7 @@ def test_dac_short_table_fails(tmp_path, capsys):
 
 def test_dac_garbled_table_fails(tmp_path, capsys):
     sweep_folder(tmp_path)
-    with open(tmp_path / "blocks.txt", "a") as table:
+    with open(tmp_path / "sweep.txt", "a") as table:
         table.write(" 1.6e-04 garbled\n")
     assert guarded(plot_dac_transfer.main, [str(tmp_path), "--out", str(tmp_path / "dac.png")]) == 1
     assert "columns where the header has" in capsys.readouterr().err

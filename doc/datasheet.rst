@@ -1,0 +1,194 @@
+originbias datasheet
+====================
+
+originbias is a calibrated bias block for a low-power radio on IHP SG13G2.
+It sinks six 10 uA currents for the LNA, mixer and VCO bias inputs, and a
+calibration at start-up trims every output to within 4% of 10 uA against an
+external 60 kOhm resistor and the radio's 0.6 V reference. The block runs
+from either of two sources, a coin cell (vs1) and a harvester store (vs2),
+through a high-side multiplexer whose PMOS wells follow the higher source,
+so that the bias stays alive through every changeover between them.
+
+This guide tells you how to connect and start the block, what it delivers,
+and where each figure comes from.
+
+Design
+------
+
+.. code-block:: text
+
+    vs1 ──┬─────────────┐                            vddl (1.2 V) domain
+    vs2 ──┤ supply_mux  ├── vdda ──┬───────────┬────────────────┬────────────┐
+    sel ──┤ well pair,  │  vwell   │           │                │            │
+          │ assist,     │      reference    trim_dac ◄── level_shifter ◄── trim_sar ◄── clk, rst_n, start, sel
+          │ shifters    │     (beta mult.)  (6 bit + half)  (code, round, cal_en)  │  ──► done, code
+          └─────────────┘          │ pbias, pcasc  │ itrim                         │
+                                   └───────────────┴──► fanout ──► iout[5:0], six 10 uA sinks
+                                                         └──► PMOS copy ──► ical ──► 60 kOhm, external
+                                                                                  │
+                                                 vref (0.6 V) ──► preamp ──► strongarm ──► comp
+
+The multiplexer passes the selected source to vdda through PMOS pass
+devices. A cross-coupled pair holds their common well, vwell, at the higher
+of the two sources, a comparator assist holds it there when the sources are
+nearly equal, and level shifters referred to vwell drive the pass devices,
+so that no pass device's drain junction ever opens into its well.
+
+A cascoded beta multiplier on an rppd resistor sets the bias. A trim DAC of
+37 fixed units, six binary bits and a half-unit round cell mirrors it into
+the fan-out, whose master feeds six cascoded NMOS sinks and, while
+calibrating, a seventh leg whose PMOS copy drives ical. The trim logic,
+trim_sar, runs a six-bit successive-approximation search on the comparator's
+decision of ical against vref, then adds the half unit. Its code lives in
+the 1.2 V domain, so it survives every changeover of the analog supply.
+
+The multiplexer, the reference and the DAC with its level shifters are
+drawn as one cell, the core. The fan-out, the comparator and the logic are
+leaf cells of the top level.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - vs1, vs2
+     - supply
+     - 2.2 to 3.6 V each, from 0 V at power-up
+     - coin cell and harvester store
+   * - vddl
+     - supply
+     - 1.08 to 1.32 V
+     - trim logic, latch and shifter inputs
+   * - vss
+     - ground
+     -
+     - substrate and return
+   * - sel
+     - input
+     - vddl
+     - 0 selects vs1, 1 selects vs2
+   * - clk
+     - input
+     - vddl
+     - 1 MHz calibration clock, which may stop once done is high
+   * - rst_n
+     - input
+     - vddl
+     - asynchronous reset of the trim logic, active low
+   * - start
+     - input
+     - vddl
+     - a rising edge starts a calibration
+   * - done
+     - output
+     - vddl
+     - high while the trim code is valid
+   * - code[5:0]
+     - output
+     - vddl
+     - the trim code, for test
+   * - iout[5:0]
+     - output
+     - 0.5 to 1.0 V
+     - 10 uA sinks
+   * - ical
+     - output
+     - 0 to 1 V
+     - PMOS copy of the trimmed current into the external 60 kOhm, live while calibrating
+   * - vref
+     - input
+     - 0.6 V
+     - calibration reference from the radio
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Each source, vs1 and vs2
+     - 2.2 to 3.6 V, ramping from 0 V in 10 to 100 us
+   * - Logic supply, vddl
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Output voltage, iout[5:0]
+     - 0.5 to 1.0 V
+   * - Calibration network
+     - 60 kOhm with 5 pF at ical, 0.6 V behind 1 kOhm with 10 pF at vref
+   * - Calibration clock
+     - 1 MHz
+
+The sign-off corners are tt (3.0 V sources, vddl 1.2 V, 27 C), slow (ss
+devices, 2.2 V, vddl 1.08 V, -40 C, worst-case passives) and fast (ff
+devices, 3.6 V, vddl 1.32 V, 85 C, best-case passives).
+
+Normal operation
+----------------
+
+1. Hold rst_n low and select the higher source with sel while the sources
+   rise. Both pass devices stay off while vddl is absent, and the well pair
+   holds vwell at the higher source from the start.
+2. Release rst_n once vddl is up. The reference starts once vdda passes
+   about 1.7 V.
+3. Raise start once the higher source has passed 2.2 V. trim_sar
+   synchronises start in two cycles, raises cal_en, which powers the
+   preamplifier and the calibration copy and bypasses the fan-out filter,
+   and holds the code at mid-scale (100000) for 32 cycles while the
+   reference settles.
+4. The search then decides the six bits, MSB first. A bit is kept when ical
+   is below vref. The upper bits step ical furthest, so their slots are
+   longer.
+5. Three cycles after the last decision done rises, round adds half an LSB
+   and cal_en falls. done rises 54 cycles after start, 54 us at 1 MHz. You
+   may stop the clock after that.
+
+.. list-table:: Search schedule
+   :header-rows: 1
+
+   * - Bit
+     - 5 (MSB)
+     - 4
+     - 3
+     - 2
+     - 1
+     - 0 (LSB)
+   * - Slot, cycles
+     - 2
+     - 3
+     - 3
+     - 3
+     - 3
+     - 2
+   * - Settling before the decision, us
+     - 1.5
+     - 2.5
+     - 2.5
+     - 2.5
+     - 2.5
+     - 1.5
+
+After calibration you may move sel at any time. The code is held in the
+1.2 V domain and the outputs ride through the changeover.
+
+Special cases
+-------------
+
+* sel must select the higher source from power-up until done rises. A
+  calibration that starts while the selected source is still below about
+  1.5 V decides its bits on a reference that has not started.
+* Every edge of sel before the last decision, even a pulse shorter than a
+  clock period, restarts the search at mid-scale, and done then rises 54
+  cycles after the restart. A move after the last decision changes nothing.
+* A new rising edge of start after done runs a new calibration.
+* The fan-out filter's bypass opens 3 to 6 us after cal_en falls, so that
+  the master absorbs the step of the calibration leg switching off.
+
+RESULTS_PLACEHOLDER
