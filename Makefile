@@ -9,7 +9,7 @@ SAR_PORTS := clk rst_n start sel comp code0 code1 code2 code3 code4 code5 round 
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all synth cosim model verilator layout picture logic flow extraction pytest signoff typical test setup clean flipflop-stop crossings extracted \
+.PHONY: all synth cosim model verilator layout picture logic flow extraction pytest signoff typical test setup clean flipflop-stop crossings schematic-core \
 	sweep-mismatch sweep-temperature plots model-fit plot-runs
 
 all: synth cosim layout
@@ -127,19 +127,18 @@ signoff: synth cosim model layout extraction
 	done
 
 # The whole IP at the typical corner, without the mismatch samples
-typical: synth cosim
+typical: synth cosim layout extraction
 	signoff sim signoff/originbias.toml system --corner tt --samples 0
 
-test: setup synth cosim model layout extraction logic pytest signoff
+test: setup synth cosim model layout extraction pytest signoff
 
-# The whole IP with the extracted core, outside CI
+# The whole IP with the core's schematic, outside CI
 # Run the system bench without mismatch at each corner with the core's
-# extracted netlist in place of its schematic.
-extracted: synth cosim layout
-	@mkdir -p build/extracted_runs
-	signoff sim signoff/originbias.toml system --corner tt,slow,fast --samples 0 \
-		-D core_layout=build/layout/core.gds -j $(or $(JOBS),2) --out build/extracted_runs/runs \
-		| tee build/extracted_runs/summary.txt
+# schematic in place of its extracted netlist, for comparison.
+schematic-core: synth cosim
+	@mkdir -p build/schematic_runs
+	signoff sim signoff/originbias.toml system --corner tt,slow,fast --samples 0 --schematic \
+		-j $(or $(JOBS),2) --out build/schematic_runs/runs | tee build/schematic_runs/summary.txt
 
 # Corner crossings, outside CI
 # Run each block's shortest bench at the crossings of the ranges.
@@ -210,3 +209,6 @@ plots:
 	$(PYTHON) scripts/plot_changeover.py $(PLOT_RUNS)/spec/system/tt --out doc/changeover.png
 	$(PYTHON) scripts/plot_crossing.py $(PLOT_RUNS)/spec/crossing --out doc/crossing.png
 	$(PYTHON) scripts/plot_well.py $(PLOT_RUNS)/spec/well_curve --out doc/well.png
+
+clean:
+	rm -rf build

@@ -6,9 +6,10 @@ second reading of the plan and the specification added four cases. Each
 finding below is a failing case that was worked by hand, with the fix that the
 design carries and the test or run that covers it. A case marked *open* is on
 the pending list in ``signoff/pending``.
-The figures in the failing cases are hand estimates from the plan, not
-simulation results. The README's results table gives the simulated figures
-of the rows named here, from the schematic.
+The figures in the failing cases of the first two reviews are hand
+estimates from the plan, not simulation results. The later findings quote
+the local runs that found them. The datasheet's results table gives the
+simulated figures of the rows named here, and the netlist of each.
 
 First review
 ------------
@@ -236,3 +237,70 @@ schematic. Each row names the test or run that now covers it.
        typical case without the mismatch samples.
      - the sign-off run in CI, in which every whole-IP run completed at
        every corner and sample, and ``make typical`` on a clean clone.
+
+Review of the third milestone as built
+--------------------------------------
+
+Building the model, the logic's benches and the datasheet, and moving the
+whole-IP benches onto the extracted core, found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The whole-IP benches simulated the core's schematic, because a run on
+       Magic's extraction took about three times as long, so no row of the
+       whole IP was met on the drawn core.
+     - high
+     - ``scripts/merge_extracted.py`` reduces the extraction to the
+       schematic's devices with Magic's wiring, and every whole-IP bench
+       and the model bench simulate it.
+     - the sign-off run in CI, and ``tests/test_extraction.py``.
+   * - 20
+     - The first reduced netlist dropped the schematic's fingers, so the
+       mid-scale current read 11.77 uA where Magic's full netlist gives
+       11.53 uA, and the system run at tt ended two codes low.
+     - high
+     - The merged device takes every size parameter of the schematic's
+       instance, fingers included. The merge fails when the drawn units do
+       not add up to the schematic's width.
+     - ``test_merged_device_keeps_the_schematic_fingers`` and
+       ``test_main_fails_when_widths_do_not_add_up`` in
+       ``tests/test_extraction.py``.
+   * - 21
+     - On the extracted core, both sources rising together on 10 us ramps
+       drove 5.1 uA into vs2 at tt, as the well assist made its new switch
+       before the old one had broken.
+     - high
+     - The assist's second inverter has its threshold near the top, so one
+       switch makes only once the other has broken (design notes).
+     - rows ramp_backflow and unequal_ramps_backflow on the extracted core
+       at every corner, and the well and muxramp benches, which hold the
+       well's droop and the multiplexer's rows.
+   * - 22
+     - The model bench wrote every block run into one table, so the code
+       sweep's table was gone by the time the DAC transfer was drawn.
+     - low
+     - Each block run writes a table of its own name.
+     - ``make plots``, which draws the DAC transfer from the model bench's
+       run folder.
+   * - 23
+     - After calibration at 27 C the outputs drift by about 3000 ppm/C,
+       against 1000 ppm/C in the stretch row drift.
+     - medium
+     - *open*: the beta multiplier's current is nearly proportional to
+       absolute temperature, and meeting the row needs a new reference.
+     - the model bench's drift figure in CI and ``make sweep-temperature``.
+   * - 24
+     - On the extracted core the changeover of sel from 3.6 V to 2.2 V and
+       back moves the outputs by about 10%, against 5%.
+     - medium
+     - *open*: four recorded attempts are in the design notes.
+     - project row changeover_wide at slow and fast.
+

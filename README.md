@@ -25,140 +25,7 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
 
 ## Results
 
-The table gives each row's worst figure at each corner, beside its limit.
-Every figure comes from the CI run (`.ci/run` on a clean clone of the
-commit that records this table), which simulates the schematic. In the
-whole-IP benches (system, system_cells, ramp and crossing) the core runs as
-its schematic, since a run on its extracted netlist takes about three times
-as long, and the trim logic runs as its RTL through d_cosim (see "Logic in
-the whole-IP benches"), except in `system_cells`, where it runs as the
-kit's standard cells. "calibrated" is the worst of eight mismatch samples
-at each corner. A blank cell is a corner that the row does not ask for. A
-row whose figure is missing is on the pending list in `signoff/pending`.
-
-| Row | Bench | Limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| calibrated | system | at most 4% | 1.33% | 1.43% | 1.77% |
-| function_tt | system | at most 4% | 0.0739% |  |  |
-| function | system | at most 4% | 0.0739% | 0.363% | 1.37% |
-| changeover_tt | system | at most 5% | 0.241% |  |  |
-| changeover | system | at most 5% | 0.241% | 1.71% | 1% |
-| quiescent | system | at most 60 uA | 23.6 uA |  |  |
-| uncalibrated | system | no limit | 16.2% | 16.5% | 53.2% |
-| well | well | at most 250 mV | 24.6 mV | 15.2 mV | 28 mV |
-| ramp | ramp | at most 100 us | 53.6 us | 53.8 us | 53.9 us |
-| crossing | crossing | at most 5% | 1.06% | 1.53% | 0.787% |
-| crossing_code | crossing | at most 0 | 0 | 0 | 0 |
-| output_regulation | outreg | at most 2% | 0.0679% | 0.0518% | 0.136% |
-| startup | startup | at most 20 us | 10.5 us | 11.8 us | 8.48 us |
-| trim_step | dac | at most 1.5% | 1.46% | 1.46% | 1.46% |
-| trim_range_low | dac | at least 45% | 46% | 46% | 46% |
-| trim_range_high | dac | at least 45% | 46% | 46% | 46% |
-| logic_bench | logic | at most 0 | 0 |  |  |
-| logic_reset | logic | at most 0 | 0 |  |  |
-| function_cells_tt | system_cells | at most 4% | 0.0739% |  |  |
-| midcode_tt | system | at most 4% | 0.0106% |  |  |
-| search_changeover_tt | system | at most 4% | 0.104% |  |  |
-| calibrated_nominal | system | at most 1.4% | 0.0739% | 0.363% | 1.37% |
-| search_late_sel_tt | system | at most 4% | 0.104% |  |  |
-| search_late_sel_restart_tt | system | at least 80 us | 103 us |  |  |
-| changeover_wide | system | at most 5% |  | 4.96% | 2.74% |
-| crossing_calibrated | crossing | at most 4% | 0.104% | 0.363% | 1.52% |
-| ramp_calibrated | ramp | at most 4% | 0.0739% | 0.363% | 1.37% |
-| unequal_ramps | ramp | at most 4% | 0.0762% | 0.363% | 1.4% |
-| ramp_backflow | ramp | at most 2 uA | 1.08 uA | 0.148 uA | 0.455 uA |
-| unequal_ramps_backflow | ramp | at most 2 uA | 0.177 uA | 0.0903 uA | 0.306 uA |
-| midscale_low | dac | at least 7.6 uA | 11.5 uA | 8.29 uA | 15.1 uA |
-| midscale_high | dac | at most 16.8 uA | 11.5 uA | 8.29 uA | 15.1 uA |
-| dac_step_error | dac | at most 0.01 LSB | 5.8e-05 LSB | 0.0017 LSB | 2.3e-05 LSB |
-| dac_headroom | dac | at most 0.1% | 0.00023% | 0.0197% | 0.0056% |
-| reference_line | startup | at most 1 %/V | 0.0373 %/V | 0.0351 %/V | 0.051 %/V |
-| reference_zero_start | startup | at most 20 us | 13.1 us | 14.8 us | 11.6 us |
-| shifter_flip_high_rise | shifter | at most 50 ns |  | 1.68 ns |  |
-| shifter_flip_high_fall | shifter | at most 50 ns |  | 0.699 ns |  |
-| shifter_rise | shifter | at most 50 ns | 1.66 ns | 2.43 ns | 1.36 ns |
-| shifter_fall | shifter | at most 50 ns | 0.386 ns | 0.647 ns | 0.251 ns |
-| shifter_hold | shifter | at most 100 mV | 0.0463 mV | 0.0259 mV | 0.0414 mV |
-| mux_well_plan | well | at most 150 mV | 24.6 mV | 15.2 mV | 28 mV |
-| mux_drop | muxramp | at most 50 mV | 6.96 mV | 9.42 mV | 5.61 mV |
-| mux_off | muxramp | at most 0.1 uA | 3.1e-05 uA | 3.5e-06 uA | 0.0028 uA |
-| mux_bbm_gap | muxramp | at most 20 ns | 2.57 ns | 2.63 ns | 2.59 ns |
-| mux_bbm_order | muxramp | at least 0 ns | 2.54 ns | 2.62 ns | 2.58 ns |
-| mux_bbm_order_high | muxramp | at least 0 ns |  | 1.72 ns |  |
-| mux_bbm_droop | muxramp | at most 100 mV | 4.45 mV | 5.06 mV | 0.974 mV |
-| mux_bridge | muxramp | at most 2 uA | 0.082 uA | 0.864 uA | 0.0639 uA |
-| mux_quiescent | muxramp | at most 0.5 uA | 0.145 uA | 0.141 uA | 0.283 uA |
-| comparator_common_mode | comparator | at least 0.6 V | 0.716 V | 0.687 V | 0.743 V |
-| comparator_headroom | comparator | at most 0.8 V | 0.716 V | 0.687 V | 0.743 V |
-| comparator_decision | comparator | at most 200 ns | 1.83 ns | 2.45 ns | 1.52 ns |
-| comparator_correct | comparator | at least 1 | 1 | 1 | 1 |
-| comparator_kickback | comparator | at most 0.9 mV | 0.37 mV | 0.259 mV | 0.518 mV |
-| copy_tracking | copy | at most 0.3% | 0.0065% | 0.0371% | 0.0135% |
-| search_settling | settle | at most 0.1 LSB | 0.0338 LSB | 0.0327 LSB | 0.0394 LSB |
-
-The rows model_agreement, drift and flow_* have no bench yet, since the
-Verilog-A model and the logic's flow are not built. They are on the pending
-list. The planted circuit fault copy_mirror_width (a copy PMOS 37 um wide
-where the diode is 36 um) was caught by copy_tracking in the CI run.
-
-### Untrimmed and calibrated error with mismatch
-
-The system bench reads each output at mid-scale late in the settling wait
-(untrimmed) and after calibration, over eight mismatch samples and the
-nominal run at each corner (CI run).
-
-| Corner | Untrimmed, worst | Calibrated, worst |
-|---|---|---|
-| tt | 17.6% | 1.33% |
-| slow | 19.4% | 1.43% |
-| fast | 54.7% | 1.77% |
-
-### Drawn core
-
-The core alone, in `signoff run signoff/core.toml` of the CI run, ends
-SIGNOFF PASS.
-
-| Figure | Value |
-|---|---|
-| Area | 222,342 um2 (247 by 899 um) |
-| DRC, kit's KLayout deck | no violation (antenna and density rules not run) |
-| LVS | 288 devices and 20 ports match |
-| Extracted wiring capacitance | 8176 fF |
-| Untrimmed mid-scale current, 7.6 to 16.8 uA | 11.53 uA at tt, 8.29 uA at slow, 15.14 uA at fast |
-| Farthest N+ outside a well from a substrate tie (LU.b), at most 20 um | 10.99 um, no violation |
-| Wide-line spacing violations | 0 |
-| Planted fault reference_missing_via | caught, mid-scale 0.195 to 0.215 uA |
-
-On the extracted core the whole IP was run at tt only, outside CI, in a
-local run of the system bench without mismatch with `core_layout` set, as
-`make extracted` runs it at every corner.
-
-| Case | Schematic (CI run) | Extracted core (local run) |
-|---|---|---|
-| Calibrated error, function_tt | 0.074% | 0.19% |
-| Changeover at tt, changeover_tt | 0.24% | 0.52% |
-| Code | 22 | 22 |
-| Quiescent current | 23.6 uA | 23.6 uA |
-| Untrimmed error | 16.2% | 16.2% |
-| Error against vref / 60 kOhm with the target at codes 31 to 32, midcode_tt | 0.011% | 0.28% |
-| sel moving before the third decision, search_changeover_tt | 0.10% | 0.13% |
-| sel moving before the last decision, search_late_sel_tt | 0.10% | 0.13% |
-| Changeover from 3.6 V to 2.2 V and back, the case of changeover_wide at tt | not run (4.96% at slow, 2.74% at fast) | 9.25% |
-
-The changeover from 3.6 V to 2.2 V and back moves the outputs far more on
-the extracted core than on the schematic, which is on the pending list
-(see the design notes).
-
-### Run time
-
-The CI run of this table (`.ci/run` on a clean clone with an empty HOME,
-`make test` on this machine's eight cores) took 3098 s of wall time and 261
-CPU minutes, and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the
-IP. A local run of five more simulations shared the machine during its
-first half hour. Both figures are above the aims of 30 minutes and 200 CPU
-minutes. A typical system run takes 244 CPU s on one thread against its
-budget of 150 s (local run on an idle machine). Both are on the pending
-list.
+RESULTS_PLACEHOLDER
 
 ## Ports
 
@@ -221,11 +88,13 @@ step of the calibration leg switching off.
 | layout/ | `core.tcl`, the Magic script that draws the core |
 | rtl/ | `trim_sar.sv`, the calibration search |
 | benches/ | plain ngspice decks, one a bench, and the harness of the whole-IP benches |
-| measure/ | Python measurements that the benches run after ngspice |
-| scripts/ | synthesis of the trim logic, its conversion to kit cells, the DAC netlist writer, the layout's finishing and picture, and the rule script |
-| tests/ | pytest tests of the measurements and the rule script, the trim logic's Icarus bench, and the planted faults |
+| measure/ | Python measurements that the benches run after ngspice, the model bench and the logic bench around the model |
+| scripts/ | synthesis of the trim logic, its conversion to kit cells, the DAC netlist writer, the layout's finishing, picture and rule script, the reduction of the extracted core, the long sweeps, the datasheet's pictures and the results table |
+| tests/ | pytest tests of the measurements and scripts, the trim logic's Icarus bench, and the planted faults |
 | signoff/ | the sign-off configurations of the IP and of the drawn core, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| model/ | `originbias.va`, the Verilog-A model of the calibrated outputs, and its equations |
+| flow/ | `run.sh` and the configuration that take `trim_sar` through the kit's OpenROAD flow |
+| doc/ | the datasheet, the design review table, the design notes and the datasheet's pictures |
 
 `circuits/trim_dac.sp` is typed out by `scripts/write_trim_dac.py`, since its
 101 unit devices are regular. Every other circuit is written by hand.
@@ -247,8 +116,9 @@ thread.
 
 The kit's PSP model has no voltage limiting, so a Newton step can run away
 in a weak or regenerating loop, and ngspice then stops. The whole-IP benches
-run under gear at reltol 1e-4 with KLU and the time step capped at 10 ns
-(`benches/harness.inc`), and the clock pin's edges are built from ten
+run under gear with KLU and the time step capped at 10 ns
+(`benches/harness.inc`), at reltol 1e-3 with the co-simulated logic and at
+1e-4 in `system_cells`, and the clock pin's edges are built from ten
 stacked segments so that the step stays short while the clock buffer
 switches (see the design notes). ngspice is deterministic, so a given
 netlist stops or runs the same way every time. A row whose run stops is on
@@ -258,10 +128,16 @@ the pending list with the time of the stop.
 
 The multiplexer, the reference and the trim DAC with its eight level
 shifters are drawn as one cell, `core`, whose schematic is
-`circuits/core.sp`. The whole-IP benches in CI simulate its schematic, since
-a run on its extracted netlist takes about three times as long, and
-`make extracted` runs the system bench on the extracted core outside CI.
-The script `layout/core.tcl` draws it in Magic from
+`circuits/core.sp`. Every whole-IP bench and the model bench simulate its
+extracted netlist. Magic's extraction holds each unit, finger and dummy of
+the matched arrays as a device of its own, so `make extraction` reduces it
+with `scripts/merge_extracted.py`. The script drops the dummies whose
+terminals sit on one net and merges the units that the schematic holds as
+one instance, with the schematic's sizes and fingers, and keeps Magic's
+wiring capacitance. The reduced netlist runs as fast as the schematic and
+gives the same mid-scale current as Magic's full netlist (design notes).
+`make schematic-core` runs the system bench on the core's schematic outside
+CI, for comparison. The script `layout/core.tcl` draws it in Magic from
 the kit's device generators. It reads the devices and their nets from the
 schematic, so it only says where each device goes, and you never edit a net
 in it.
@@ -292,6 +168,34 @@ and the vertical pnp of its p+ areas, so `supply_mux_well` in
 `circuits/mux_well.sp` carries them beside the core. `layout/core.tcl` prints
 the area and edge of the well, and the junction model is sized to them.
 
+## Model
+
+`model/originbias.va` is a Verilog-A model of the calibrated outputs, and
+`model/README.md` gives its equations and the block run that sets each
+parameter. The model bench (`python3 -m measure.model`, bench model) fits
+the parameters at each corner from runs of the extracted core and the
+fan-out, calibrates the model with the trim logic co-simulated, calibrates
+the transistors, and prints model.error_pct and model.drift_ppm_per_c.
+`make model-fit` runs it at the three corners outside CI, and the long
+sweeps read the parameters that it writes. `make sweep-mismatch` runs 200
+calibrations at each corner and `make sweep-temperature` holds the 27 C code
+from -40 to 85 C, both on the model in ngspice with the trim logic in
+Verilator. `doc/datasheet.rst` records their results.
+
+## Trim logic
+
+`make logic` runs the reset test and the short bench in Icarus on the RTL
+and on the mapped netlist, then the trim logic around the model in ngspice
+(`python3 -m measure.logic_bench`), which searches a target just below and
+just above every code boundary and moves sel and start at every point of
+the search. It prints logic.failures and logic.unknown_outputs for the
+rows logic_bench and logic_reset. `bash flow/run.sh` takes `trim_sar`
+through the kit's stock OpenROAD flow for ihp-sg13g2, timed at the slow
+and fast Liberty corners with a 5% derate, and prints flow.setup_slack_ns,
+flow.hold_slack_ns and flow.violations. The flow's rule check runs without
+the deck's global density rules, which the radio's top level judges, as the
+pending list says.
+
 ## Tools
 
 You need these on the machine:
@@ -300,12 +204,18 @@ You need these on the machine:
 |---|---|
 | ngspice 45 with the kit's OSDI models | every bench |
 | Yosys with read_slang | synthesis of `trim_sar` to sg13g2_stdcell |
-| Icarus Verilog | the logic bench and reset test |
+| Icarus Verilog with libvvp, and ngspice's d_cosim (ivlng) | the logic benches and the trim logic in the whole-IP benches |
+| Verilator with ngspice's vlnggen | the trim logic in the long sweeps, outside CI |
+| OpenVAF | the Verilog-A model |
+| OpenROAD flow scripts with the ihp-sg13g2 platform, named by FLOW_HOME | the trim logic's flow |
+| Magic 8.3 with the kit's set-up | the drawn core and its extraction |
+| KLayout, and a Python with its module named by PYTHON_EXE | the flow's rule check, the layout's finishing, picture and rule script |
+| Python 3 with numpy, matplotlib and pytest | measurements, pictures and their tests |
 | signoff | the project's sign-off command |
-| Icarus Verilog with libvvp, and ngspice's d_cosim (ivlng) | the trim logic in the whole-IP benches |
-| Python 3 with numpy and pytest | measurements and their tests |
-| Magic 8.3 with the kit's set-up | the drawn core |
-| Python with KLayout's module, named by PYTHON_EXE | the layout's finishing, picture and rule script |
+
+The specification names scipy among the measurement packages. No
+measurement needs it, so the project imports numpy alone, and matplotlib
+for the datasheet's pictures.
 
 signoff is the sign-off of this project. It runs every bench at the typical,
 slow and fast corners, with fixed-seed mismatch where a row asks for it, and
@@ -319,16 +229,21 @@ SIGNOFF OPEN means that everything that failed is on the pending list in
 |---|---|
 | `make synth` | synthesises `trim_sar` and writes it as a SPICE subcircuit of kit cells in build/synth |
 | `make cosim` | compiles `trim_sar` for co-simulation in build/cosim |
-| `make typical` | runs the system bench at the typical corner through `signoff sim` and prints the calibrated currents, the code and the changeover |
-| `make logic` | runs the trim logic bench on the RTL and on the mapped netlist in Icarus |
+| `make model` | compiles the Verilog-A model to build/model/originbias.osdi |
 | `make layout` | draws the core in Magic and writes build/layout/core.gds |
-| `make picture` | renders the core's layout to doc/core_layout.png |
+| `make extraction` | extracts the core and writes the reduced netlist build/extracted/core_reduced.spice |
+| `make typical` | runs the system bench at the typical corner through `signoff sim` and prints the calibrated currents, the code and the changeover |
+| `make logic` | runs the trim logic's benches in Icarus and around the model |
+| `make flow` | takes `trim_sar` through the OpenROAD flow |
 | `make test` | installs the Python packages, builds, runs pytest and runs `signoff run` on every configuration |
-| `make extracted` | runs the system bench at each corner with the extracted core, outside CI |
+| `make picture` | renders the core's layout to doc/core_layout.png |
+| `make model-fit` | runs the model bench at the three corners, outside CI |
+| `make sweep-mismatch`, `make sweep-temperature` | the long sweeps on the model, outside CI |
+| `make plot-runs`, `make plots` | the runs behind the datasheet's pictures, outside CI, and the pictures |
+| `make schematic-core` | runs the system bench at each corner with the core's schematic, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make flipflop-stop` | runs the kit's flip-flops in a 20-stage shift register under four option sets, outside CI |
 
 The test command of the project is `make test`. CI runs it through `.ci/run`.
 
-The last CI run took 3098 s of wall time and 261 CPU minutes (see "Run
-time" under Results).
+RUNTIME_PLACEHOLDER
