@@ -127,8 +127,10 @@ signoff: synth cosim model layout extraction
 	done
 
 # The whole IP at the typical corner, without the mismatch samples
+# Take the specification's rows alone, since the project's own rows aimed at
+# other corners would be judged at tt too.
 typical: synth cosim layout extraction
-	signoff sim signoff/originbias.toml system --corner tt --samples 0
+	signoff sim scripts/typical.toml system --corner tt --samples 0
 
 test: setup synth cosim model layout extraction pytest signoff
 
@@ -195,10 +197,12 @@ sweep-temperature: $(VERILATOR)/trim_sar_vectors.so $(MODEL)/originbias.osdi
 # Run the system and crossing benches at tt on the extracted core, and the
 # common well's DC sweeps, whose deck scripts/plots.toml adds.
 PLOT_RUNS := build/plot_runs
+WELL_RUNS := build/plot_well
 
 plot-runs: synth cosim layout extraction
-	signoff sim scripts/plots.toml system crossing well_curve --corner tt --samples 0 \
+	signoff sim scripts/plots.toml system crossing --corner tt --samples 0 \
 		-j $(or $(JOBS),2) --out $(PLOT_RUNS) | tee $(PLOT_RUNS).txt
+	signoff sim scripts/plots.toml well_curve --corner tt --out $(WELL_RUNS) | tee $(WELL_RUNS).txt
 
 # Datasheet pictures from the last runs and sweeps
 plots:
@@ -207,8 +211,8 @@ plots:
 		--out doc/model_mismatch_error.png
 	$(PYTHON) scripts/plot_dac_transfer.py $(PARAMETERS)/spec/model/tt --out doc/dac_transfer.png
 	$(PYTHON) scripts/plot_changeover.py $(PLOT_RUNS)/spec/system/tt --out doc/changeover.png
-	$(PYTHON) scripts/plot_crossing.py $(PLOT_RUNS)/spec/crossing --out doc/crossing.png
-	$(PYTHON) scripts/plot_well.py $(PLOT_RUNS)/spec/well_curve --out doc/well.png
+	$(PYTHON) scripts/plot_crossing.py $(PLOT_RUNS)/spec/crossing/tt_sel_0_vcross_2.9 --out doc/crossing.png
+	$(PYTHON) scripts/plot_well.py $(WELL_RUNS)/spec/well_curve/tt --out doc/well.png
 
 clean:
 	rm -rf build

@@ -33,8 +33,9 @@ tran 10n 20u
 reset
 
 * Sweep vs1 from the end far from vs2, as the well bench does, so that each
-* sweep starts from a clear decision of the well assist.
-let curves = 0
+* sweep starts from a clear decision of the well assist. Count the curves
+* in a shell variable, since a vector is lost when each dc run opens a new plot.
+set curves = 0
 foreach select 0 1
   if $select = 1
     alter vsel dc = $&sel_high
@@ -50,10 +51,11 @@ foreach select 0 1
     end
     wrdata well_sel{$select}_vs2_{$second}.txt v(vs1) v(vs2) v(vwell) v(vdda)
     echo wrote well_sel{$select}_vs2_{$second}.txt
-    let curves = curves + 1
+    let next = $curves + 1
+    set curves = "$&next"
   end
 end
 
-echo well_curves = $&curves
+echo well_curves = $curves
 .endc
 .end

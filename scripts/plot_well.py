@@ -14,18 +14,24 @@ import matplotlib.pyplot as plt  # noqa: E402
 from measure.waves import column, read_table  # noqa: E402
 
 CURVE = re.compile(r"^well_sel([01])_vs2_(\d+(?:\.\d+)?)\.txt$")
-CIRCUITS = ("circuits/supply_mux.sp", "circuits/mux_well.sp")
+CIRCUITS = {"circuits/supply_mux.sp": "supply_mux", "circuits/mux_well.sp": "supply_mux_well"}
 STYLES = {0: "-", 1: "--"}
 
 
 def check_deck(deck):
-    """Fail unless the deck includes the multiplexer's schematic, which these curves are drawn from."""
+    """Fail unless the deck holds the multiplexer's schematic, which these curves are drawn from.
+
+    The bench's deck includes the circuits, and the deck that signoff runs
+    holds their subcircuits inline.
+    """
     if not deck.is_file():
         raise PlotError(f"{deck}: no such deck")
-    included = re.findall(r"^\.include\s+(\S+)", deck.read_text(errors="replace"), re.MULTILINE | re.IGNORECASE)
-    for circuit in CIRCUITS:
-        if not any(Path(path).as_posix().endswith(circuit) for path in included):
-            raise PlotError(f"{deck} does not include {circuit}, so it is not the well curve deck")
+    text = deck.read_text(errors="replace")
+    included = re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    defined = re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    for circuit, subcircuit in CIRCUITS.items():
+        if not any(Path(path).as_posix().endswith(circuit) for path in included) and subcircuit not in defined:
+            raise PlotError(f"{deck} neither includes {circuit} nor defines {subcircuit}, so it is not the well curve deck")
 
 
 def expected_curves(log):

@@ -217,6 +217,20 @@ def test_well_plot_is_written(tmp_path):
     assert out.stat().st_size < datasheet_runs.SIZE_LIMIT
 
 
+def test_well_deck_with_inline_subcircuits_is_read(tmp_path):
+    well_folder(tmp_path)
+    (tmp_path / "run.sp").write_text("* well\n.subckt supply_mux vs1 vs2 sel vddl vdda vwell vss\n.ends\n"
+                                     ".subckt supply_mux_well vs1 vs2 vdda vwell vss\n.ends\n.end\n")
+    plot_well.check_deck(tmp_path / "run.sp")
+
+
+def test_well_deck_without_the_multiplexer_fails(tmp_path):
+    well_folder(tmp_path)
+    (tmp_path / "run.sp").write_text("* well\n.subckt supply_mux vs1 vs2 sel vddl vdda vwell vss\n.ends\n.end\n")
+    with pytest.raises(datasheet_runs.PlotError):
+        plot_well.check_deck(tmp_path / "run.sp")
+
+
 def test_well_missing_curve_fails(tmp_path, capsys):
     well_folder(tmp_path, reported=10)
     assert guarded(plot_well.main, [str(tmp_path), "--out", str(tmp_path / "well.png")]) == 1
