@@ -6,8 +6,6 @@ SYNTH := build/synth
 LOGIC := build/logic
 COSIM := build/cosim
 SAR_PORTS := clk rst_n start sel comp code0 code1 code2 code3 code4 code5 round cal_en done
-CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all synth cosim model verilator layout picture logic flow extraction pytest signoff typical test setup clean flipflop-stop crossings schematic-core \
 	sweep-mismatch sweep-temperature plots model-fit plot-runs
@@ -120,11 +118,21 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole
+# Run the drawn core's short configuration beside the IP's, with its log
+# printed once it ends, since the IP's runs take most of the time.
 signoff: synth cosim model layout extraction
-	@for config in $(SIGNOFF_CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@configs="$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | tr '\n' ' ')"; \
+	[ "$$configs" = "signoff/core.toml signoff/originbias.toml " ] \
+		|| { echo "error: signoff/ holds $$configs, and this target runs core and originbias alone"; exit 1; }
+	@echo "signoff run signoff/core.toml, log in build/signoff_core.log"
+	@signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	echo "signoff run signoff/originbias.toml"; \
+	status=0; \
+	signoff run signoff/originbias.toml || status=1; \
+	wait $$core || status=1; \
+	echo "signoff run signoff/core.toml"; \
+	cat build/signoff_core.log; \
+	exit $$status
 
 # The whole IP at the typical corner, without the mismatch samples
 # Take the specification's rows alone, since the project's own rows aimed at

@@ -191,4 +191,145 @@ Special cases
 * The fan-out filter's bypass opens 3 to 6 us after cal_en falls, so that
   the master absorbs the step of the calibration leg switching off.
 
-RESULTS_PLACEHOLDER
+Performance
+-----------
+
+Every figure in this section names the run that made it and the netlist
+that it comes from. "extracted core" means that the run simulated the
+drawn core's extraction, reduced to the schematic's devices with Magic's
+wiring capacitance, beside the schematics of the fan-out, the comparator
+and the logic's buffers, with the trim logic as RTL in Icarus. "schematic"
+means a block bench on the block's own schematic. signoff's log calls every
+whole-IP figure "on the schematic", which the pending list records.
+
+Rows of the specification and of the project
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives each row's worst figure at each corner, beside its limit,
+from the CI run (CI_RUN). A blank cell is a corner that the row does not
+ask for. The calibrated row is the worst of eight mismatch samples at each
+corner. The table is written by ``scripts/results_table.py`` from the run's
+values.
+
+RESULTS_TABLE
+
+Errors before and after calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The system bench reads each output at mid-scale late in the settling wait
+(untrimmed) and after calibration, in the nominal run and the eight
+mismatch samples at each corner (CI run, extracted core).
+
+ERRORS_TABLE
+
+Model
+~~~~~
+
+The Verilog-A model in ``model/originbias.va`` takes its parameters from
+block runs of the extracted core and the fan-out at each corner. The table
+gives the fits and both calibrations of the model bench in the CI run.
+
+MODEL_TABLE
+
+The model agrees with the transistors within MODEL_WORST at every corner,
+against 1.5% in the row model_agreement.
+
+Long sweeps
+~~~~~~~~~~~
+
+Both sweeps run on the model in ngspice with the trim logic co-simulated
+through Verilator, with the parameters of ``make model-fit`` (a local run
+of the model bench at the three corners). They are make targets outside
+CI.
+
+``make sweep-mismatch`` draws the six outputs, the copy and the
+comparator's offset of each calibration from the fitted spreads, with seed
+1, and calibrates 200 times at each corner.
+
+SWEEP_MISMATCH
+
+.. image:: model_mismatch_error.png
+
+``make sweep-temperature`` calibrates the nominal model at 27 C and holds
+its code from -40 to 85 C.
+
+SWEEP_TEMPERATURE
+
+.. image:: model_current_temperature.png
+
+The outputs rise with temperature by about 3000 ppm/C, three times the
+1000 ppm/C of the stretch row drift. The beta multiplier's current is
+nearly proportional to absolute temperature, so each 10 C of change after
+calibration moves the outputs by about 3%. If your radio needs the bias
+held within 4% over temperature, start a new calibration whenever the
+temperature has moved by more than a few degrees since the last one.
+
+Curves
+~~~~~~
+
+The DAC transfer comes from the model bench's code sweep of the extracted
+core at tt (``make model-fit``, local run). The code moves every 2 us, and
+each point is read at the end of its hold.
+
+.. image:: dac_transfer.png
+
+The changeover comes from the system bench at tt (``make plot-runs``, local
+run, extracted core), where sel moves vdda from vs1 at 3.0 V to vs2 at
+2.9 V after calibration.
+
+.. image:: changeover.png
+
+The crossing comes from the crossing bench at tt with sel on vs1 at 2.9 V
+(``make plot-runs``, local run, extracted core), where vs2 sweeps from
+2.2 V to 3.6 V and back at 0.1 V/us after calibration.
+
+.. image:: crossing.png
+
+The common well comes from DC sweeps of vs1 at five levels of vs2 with
+either source selected (``make plot-runs``, local run, the multiplexer's
+schematic with its well junction).
+
+.. image:: well.png
+
+Trim logic
+----------
+
+``trim_sar`` is synthesised with Yosys to sg13g2_stdcell and taken through
+the kit's stock OpenROAD flow by ``flow/run.sh``, timed at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
+Its benches check it as RTL, as the mapped netlist and around the model.
+
+LOGIC_TABLE
+
+The flow's rule check runs without the deck's global density rules, which
+judge the fill of a whole die. On the 140 um die of trim_sar alone they
+report 15 density and fill violations (local run), and your top level sets
+the fill.
+
+Drawn core
+----------
+
+The multiplexer, the reference and the DAC with its level shifters are
+drawn as one cell by ``layout/core.tcl`` in Magic, from the kit's device
+generators. The configuration ``signoff/core.toml`` checks it alone.
+
+.. image:: core_layout.png
+
+CORE_TABLE
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project, which
+must then fail the named row. The patch's first lines say that it is a
+deliberate test bug.
+
+FAULT_TABLE
+
+Open items
+----------
+
+These items are on the pending list in ``signoff/pending``, which CI
+prints whole.
+
+OPEN_ITEMS

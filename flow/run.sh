@@ -100,13 +100,13 @@ counts = [
 ]
 
 if setup is not None:
-    print(f"flow.setup_slack_ns = {setup:.4f}")
+    print(f"setup_slack_ns = {setup:.4f}")
 if hold is not None:
-    print(f"flow.hold_slack_ns = {hold:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
 if None not in counts:
     routed, antenna, rules = (int(count) for count in counts)
     print(f"flow: {routed} detailed-route, {antenna} antenna and {rules} rule check violations")
-    print(f"flow.violations = {routed + antenna + rules}")
+    print(f"violations = {routed + antenna + rules}")
 
 for item in missing:
     print(f"flow: error: cannot read {item}", file=sys.stderr)
