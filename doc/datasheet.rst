@@ -206,12 +206,455 @@ Rows of the specification and of the project
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives each row's worst figure at each corner, beside its limit,
-from the CI run (CI_RUN). A blank cell is a corner that the row does not
-ask for. The calibrated row is the worst of eight mismatch samples at each
+from the CI run of commit 9839a20, ``.ci/run`` on a clean clone with an
+empty HOME. A blank cell is a corner that the row does not ask for. The calibrated row is the worst of eight mismatch samples at each
 corner. The table is written by ``scripts/results_table.py`` from the run's
 values.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Netlist
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - calibrated
+     - system
+     - extracted core
+     - at most 4 %
+     - 1.76 %
+     - 1.09 %
+     - 1.88 %
+   * - function_tt
+     - system
+     - extracted core
+     - at most 4 %
+     - 0.192 %
+     -
+     -
+   * - function
+     - system
+     - extracted core
+     - at most 4 %
+     - 0.192 %
+     - 0.0592 %
+     - 1.14 %
+   * - changeover_tt
+     - system
+     - extracted core
+     - at most 5 %
+     - 0.519 %
+     -
+     -
+   * - changeover
+     - system
+     - extracted core
+     - at most 5 %
+     - 0.519 %
+     - 3.69 %
+     - 2.74 %
+   * - quiescent
+     - system
+     - extracted core
+     - at most 60 uA
+     - 23.6 uA
+     -
+     -
+   * - uncalibrated
+     - system
+     - extracted core
+     - no limit
+     - 16.2 %
+     - 16.5 %
+     - 53.2 %
+   * - well
+     - well
+     - schematic
+     - at most 250 mV
+     - 24.6 mV
+     - 15.2 mV
+     - 28 mV
+   * - ramp
+     - ramp
+     - extracted core
+     - at most 100 us
+     - 53.5 us
+     - 53.8 us
+     - 53.8 us
+   * - crossing
+     - crossing
+     - extracted core
+     - at most 5 %
+     - 2.88 %
+     - 3.7 %
+     - 2.17 %
+   * - crossing_code
+     - crossing
+     - extracted core
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - output_regulation
+     - outreg
+     - schematic
+     - at most 2 %
+     - 0.0679 %
+     - 0.0518 %
+     - 0.136 %
+   * - startup
+     - startup
+     - schematic
+     - at most 20 us
+     - 10.5 us
+     - 11.8 us
+     - 8.48 us
+   * - trim_step
+     - dac
+     - schematic
+     - at most 1.5 %
+     - 1.46 %
+     - 1.46 %
+     - 1.46 %
+   * - trim_range_low
+     - dac
+     - schematic
+     - at least 45 %
+     - 46 %
+     - 46 %
+     - 46 %
+   * - trim_range_high
+     - dac
+     - schematic
+     - at least 45 %
+     - 46 %
+     - 46 %
+     - 46 %
+   * - model_agreement
+     - model
+     - model and extracted core
+     - at most 1.5 %
+     - 0.0843 %
+     - 0.0307 %
+     - 0.362 %
+   * - drift
+     - model
+     - model and extracted core
+     - at most 1000 ppm/C (stretch)
+     - 3044 ppm/C
+     - 3049 ppm/C
+     - 3044 ppm/C
+   * - logic_bench
+     - logic
+     - RTL, mapped netlist and model
+     - at most 0
+     - 0
+     -
+     -
+   * - logic_reset
+     - logic
+     - RTL, mapped netlist and model
+     - at most 0
+     - 0
+     -
+     -
+   * - flow_setup_slack
+     - flow
+     - routed logic
+     - at least 0 ns
+     - 98.6 ns
+     -
+     -
+   * - flow_hold_slack
+     - flow
+     - routed logic
+     - at least 0 ns
+     - 0.119 ns
+     -
+     -
+   * - flow_violations
+     - flow
+     - routed logic
+     - at most 0
+     - 0
+     -
+     -
+   * - function_cells_tt
+     - system_cells
+     - extracted core
+     - at most 4 %
+     - 0.192 %
+     -
+     -
+   * - midcode_tt
+     - system
+     - extracted core
+     - at most 4 %
+     - 0.276 %
+     -
+     -
+   * - search_changeover_tt
+     - system
+     - extracted core
+     - at most 4 %
+     - 0.127 %
+     -
+     -
+   * - calibrated_nominal
+     - system
+     - extracted core
+     - at most 1.4 %
+     - 0.192 %
+     - 0.0592 %
+     - 1.14 %
+   * - search_late_sel_tt
+     - system
+     - extracted core
+     - at most 4 %
+     - 0.127 %
+     -
+     -
+   * - search_late_sel_restart_tt
+     - system
+     - extracted core
+     - at least 80 us
+     - 103 us
+     -
+     -
+   * - changeover_wide
+     - system
+     - extracted core
+     - at most 5 %
+     -
+     - 11.5 %
+     - 9.84 %
+   * - crossing_calibrated
+     - crossing
+     - extracted core
+     - at most 4 %
+     - 0.24 %
+     - 0.0857 %
+     - 1.35 %
+   * - ramp_calibrated
+     - ramp
+     - extracted core
+     - at most 4 %
+     - 0.192 %
+     - 0.0608 %
+     - 1.14 %
+   * - unequal_ramps
+     - ramp
+     - extracted core
+     - at most 4 %
+     - 0.192 %
+     - 0.0608 %
+     - 1.17 %
+   * - ramp_backflow
+     - ramp
+     - extracted core
+     - at most 2 uA
+     - 1.61 uA
+     - 0.165 uA
+     - 1.44 uA
+   * - unequal_ramps_backflow
+     - ramp
+     - extracted core
+     - at most 2 uA
+     - 0.851 uA
+     - 0.8 uA
+     - 0.564 uA
+   * - midscale_low
+     - dac
+     - schematic
+     - at least 7.6 uA
+     - 11.5 uA
+     - 8.29 uA
+     - 15.1 uA
+   * - midscale_high
+     - dac
+     - schematic
+     - at most 16.8 uA
+     - 11.5 uA
+     - 8.29 uA
+     - 15.1 uA
+   * - dac_step_error
+     - dac
+     - schematic
+     - at most 0.01 LSB
+     - 5.78e-05 LSB
+     - 0.00172 LSB
+     - 2.27e-05 LSB
+   * - dac_headroom
+     - dac
+     - schematic
+     - at most 0.1 %
+     - 0.000227 %
+     - 0.0197 %
+     - 0.00559 %
+   * - reference_line
+     - startup
+     - schematic
+     - at most 1 %/V
+     - 0.0373 %/V
+     - 0.0351 %/V
+     - 0.051 %/V
+   * - reference_zero_start
+     - startup
+     - schematic
+     - at most 20 us
+     - 13.1 us
+     - 14.8 us
+     - 11.6 us
+   * - shifter_flip_high_rise
+     - shifter
+     - schematic
+     - at most 50 ns
+     -
+     - 1.68 ns
+     -
+   * - shifter_flip_high_fall
+     - shifter
+     - schematic
+     - at most 50 ns
+     -
+     - 0.699 ns
+     -
+   * - shifter_rise
+     - shifter
+     - schematic
+     - at most 50 ns
+     - 1.66 ns
+     - 2.43 ns
+     - 1.36 ns
+   * - shifter_fall
+     - shifter
+     - schematic
+     - at most 50 ns
+     - 0.386 ns
+     - 0.647 ns
+     - 0.251 ns
+   * - shifter_hold
+     - shifter
+     - schematic
+     - at most 100 mV
+     - 0.0463 mV
+     - 0.0259 mV
+     - 0.0414 mV
+   * - mux_well_plan
+     - well
+     - schematic
+     - at most 150 mV
+     - 24.6 mV
+     - 15.2 mV
+     - 28 mV
+   * - mux_drop
+     - muxramp
+     - schematic
+     - at most 50 mV
+     - 6.96 mV
+     - 9.42 mV
+     - 5.61 mV
+   * - mux_off
+     - muxramp
+     - schematic
+     - at most 0.1 uA
+     - 3.07e-05 uA
+     - 3.47e-06 uA
+     - 0.00276 uA
+   * - mux_bbm_gap
+     - muxramp
+     - schematic
+     - at most 20 ns
+     - 2.57 ns
+     - 2.63 ns
+     - 2.59 ns
+   * - mux_bbm_order
+     - muxramp
+     - schematic
+     - at least 0 ns
+     - 2.54 ns
+     - 2.62 ns
+     - 2.57 ns
+   * - mux_bbm_order_high
+     - muxramp
+     - schematic
+     - at least 0 ns
+     -
+     - 1.72 ns
+     -
+   * - mux_bbm_droop
+     - muxramp
+     - schematic
+     - at most 100 mV
+     - 4.44 mV
+     - 5.06 mV
+     - 0.971 mV
+   * - mux_bridge
+     - muxramp
+     - schematic
+     - at most 2 uA
+     - 0.0825 uA
+     - 0.847 uA
+     - 0.0641 uA
+   * - mux_quiescent
+     - muxramp
+     - schematic
+     - at most 0.5 uA
+     - 0.145 uA
+     - 0.141 uA
+     - 0.283 uA
+   * - comparator_common_mode
+     - comparator
+     - schematic
+     - at least 0.6 V
+     - 0.716 V
+     - 0.687 V
+     - 0.743 V
+   * - comparator_headroom
+     - comparator
+     - schematic
+     - at most 0.8 V
+     - 0.716 V
+     - 0.687 V
+     - 0.743 V
+   * - comparator_decision
+     - comparator
+     - schematic
+     - at most 200 ns
+     - 1.83 ns
+     - 2.45 ns
+     - 1.52 ns
+   * - comparator_correct
+     - comparator
+     - schematic
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - comparator_kickback
+     - comparator
+     - schematic
+     - at most 0.9 mV
+     - 0.37 mV
+     - 0.259 mV
+     - 0.518 mV
+   * - copy_tracking
+     - copy
+     - schematic
+     - at most 0.3 %
+     - 0.00647 %
+     - 0.0371 %
+     - 0.0135 %
+   * - search_settling
+     - settle
+     - schematic
+     - at most 0.1 LSB
+     - 0.0338 LSB
+     - 0.0327 LSB
+     - 0.0394 LSB
 
 Errors before and after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -220,18 +663,98 @@ The system bench reads each output at mid-scale late in the settling wait
 (untrimmed) and after calibration, in the nominal run and the eight
 mismatch samples at each corner (CI run, extracted core).
 
-ERRORS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed, nominal
+     - Untrimmed, worst with mismatch
+     - Calibrated, nominal
+     - Calibrated, worst with mismatch
+     - Codes
+   * - tt
+     - 16.2%
+     - 20.2%
+     - 0.19%
+     - 1.76%
+     - 20 to 23
+   * - slow
+     - 16.5%
+     - 18.9%
+     - 0.059%
+     - 1.09%
+     - 42 to 47
+   * - fast
+     - 53.2%
+     - 57.5%
+     - 1.14%
+     - 1.88%
+     - 6 to 8
+
+Each error is the worst of the six outputs against 10 uA. The fast corner's
+untrimmed current is far above 10 uA because the reference's current rises
+with temperature and the fast devices, and the search then ends near code 7.
 
 Model
 ~~~~~
 
 The Verilog-A model in ``model/originbias.va`` takes its parameters from
-block runs of the extracted core and the fan-out at each corner. The table
-gives the fits and both calibrations of the model bench in the CI run.
+block runs of the extracted core and the fan-out at each corner, and
+``model/README.md`` gives its equations. The table gives the fits and both
+calibrations of the model bench in the CI run. The calibration on
+transistors runs the system bench's deck, and the one on the model runs
+the same trim logic through d_cosim against the model's outputs and a
+comparator model without offset.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
 
-The model agrees with the transistors within MODEL_WORST at every corner,
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Mid-scale current, transistors
+     - 11.543 uA
+     - 8.294 uA
+     - 15.212 uA
+   * - Trim step
+     - 1.459%
+     - 1.461%
+     - 1.449%
+   * - Temperature slope at mid-scale
+     - 3044 ppm/C
+     - 3831 ppm/C
+     - 2588 ppm/C
+   * - Copy gain against the outputs
+     - -0.005%
+     - 0.006%
+     - -0.010%
+   * - Output sigma, six samples
+     - 0.26%
+     - 0.36%
+     - 0.20%
+   * - Copy sigma, six samples
+     - 0.29%
+     - 0.40%
+     - 0.23%
+   * - Code, transistors and model
+     - 22 and 22
+     - 45 and 45
+     - 7 and 7
+   * - Calibrated current, transistors
+     - 10.019 uA
+     - 9.994 uA
+     - 9.886 uA
+   * - Calibrated current, model
+     - 10.028 uA
+     - 9.991 uA
+     - 9.922 uA
+   * - model.error_pct
+     - 0.084%
+     - 0.031%
+     - 0.362%
+
+The model agrees with the transistors within 0.36% at every corner,
 against 1.5% in the row model_agreement.
 
 Long sweeps
@@ -246,14 +769,79 @@ CI.
 comparator's offset of each calibration from the fitted spreads, with seed
 1, and calibrates 200 times at each corner.
 
-SWEEP_MISMATCH
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibrations
+     - Failed
+     - Worst error
+     - Mean error
+     - Codes
+   * - tt
+     - 200
+     - 0
+     - 1.96%
+     - 0.37%
+     - 21 to 22
+   * - slow
+     - 200
+     - 0
+     - 2.07%
+     - 0.46%
+     - 44 to 46
+   * - fast
+     - 200
+     - 0
+     - 1.94%
+     - 0.85%
+     - 7 to 8
+
+Each error is the worst of the six outputs of a calibration against 10 uA.
+Every calibration meets the 4% of the specification. The model draws the
+spreads from six mismatch samples of the model bench, so its tails are an
+estimate, and the eight transistor samples of the system bench in the
+table above reach 1.88% at worst.
 
 .. image:: model_mismatch_error.png
 
 ``make sweep-temperature`` calibrates the nominal model at 27 C and holds
 its code from -40 to 85 C.
 
-SWEEP_TEMPERATURE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sources
+     - Code at 27 C
+     - Current at 27 C
+     - At -40 C
+     - At 85 C
+     - Drift
+   * - tt
+     - 3.0 V
+     - 22 with round
+     - 10.028 uA
+     - 7.983 uA
+     - 11.798 uA
+     - 3044 ppm/C
+   * - slow
+     - 2.2 V
+     - 28 with round
+     - 9.967 uA
+     - 7.931 uA
+     - 11.729 uA
+     - 3049 ppm/C
+   * - fast
+     - 3.6 V
+     - 15 with round
+     - 9.932 uA
+     - 7.906 uA
+     - 11.685 uA
+     - 3044 ppm/C
+
+The code at 27 C differs from the code at each corner's own temperature,
+since the slow corner is fitted at -40 C and the fast corner at 85 C.
 
 .. image:: model_current_temperature.png
 
@@ -299,7 +887,31 @@ the kit's stock OpenROAD flow by ``flow/run.sh``, timed at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate.
 Its benches check it as RTL, as the mapped netlist and around the model.
 
-LOGIC_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Reset test in Icarus, RTL and mapped netlist, logic.unknown_outputs
+     - 0
+   * - Short bench in Icarus, RTL and mapped netlist
+     - 0 failed checks
+   * - Bench around the model, 163 cases (every code boundary from both
+       sides, both ends of the range, sel moves and pulses in every slot,
+       second starts)
+     - 0 failed checks
+   * - logic.failures, all three benches
+     - 0
+   * - Worst setup slack, slow and fast corners, 5% derate
+     - 98.6 ns
+   * - Worst hold slack
+     - 0.119 ns
+   * - Router, antenna and rule check violations
+     - 0
+   * - Mapped cells
+     - 104
+
+All figures come from the CI run. The clock period is 1000 ns.
 
 The flow's rule check runs without the deck's global density rules, which
 judge the fill of a whole die. On the 140 um die of trim_sar alone they
@@ -315,16 +927,101 @@ generators. The configuration ``signoff/core.toml`` checks it alone.
 
 .. image:: core_layout.png
 
-CORE_TABLE
+The rows of ``signoff/core.toml`` in the CI run, which ends SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Netlist
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - midscale
+     - midscale
+     - extracted core
+     - at least 7.6 uA, at most 16.8 uA
+     - 11.5 uA
+     - 8.29 uA
+     - 15.1 uA
+   * - lu_b_worst
+     - rules
+     - drawn core
+     - at most 20 um
+     - 11 um
+     - 11 um
+     - 11 um
+   * - lu_b_violations
+     - rules
+     - drawn core
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - wide_space_violations
+     - rules
+     - drawn core
+     - at most 0
+     - 0
+     - 0
+     - 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 222,342 um2, 247 by 899 um
+   * - DRC, kit's KLayout deck
+     - no violation, antenna and density rules not run
+   * - LVS
+     - 288 devices and 20 ports match
+   * - Extracted wiring capacitance
+     - 8176 fF
 
 Planted faults
 --------------
 
 Each fault is a patch that signoff applies to a copy of the project, which
-must then fail the named row. The patch's first lines say that it is a
+must then fail the named row. The results come from the CI run. The patch's first lines say that it is a
 deliberate test bug.
 
-FAULT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip that it plants
+     - Row that must fail
+     - Result
+   * - copy_mirror_width
+     - the calibration copy's upper PMOS 37 um wide where the diode is
+       36 um, in ``circuits/fanout.sp``
+     - copy_tracking, copy bench
+     - caught, copy error 2.66 to 2.76%
+   * - dac_unit_width
+     - the first unit of bit 5 1.5 um wide where the others are 1 um, in
+       ``circuits/trim_dac.sp``, with the core drawn and extracted again
+     - dac_step_error, dac bench
+     - caught, step error 0.425 to 0.459 LSB
+   * - reference_missing_via
+     - the via from the lower end of the reference resistor XR2 to its
+       track left out of ``layout/core.tcl``
+     - midscale, core bench of ``signoff/core.toml``
+     - caught, mid-scale 0.195 to 0.216 uA
+   * - sel_fall_capture
+     - the toggle that records falls of sel clocked on the rising edge, in
+       ``rtl/trim_sar.sv``
+     - logic_bench, logic bench
+     - caught, 22 failed checks
+
+The fault dac_unit_width also moves the model's figures. With it, a local
+run of the model bench at tt fits a mid-scale current of 11.581 uA where
+the design gives 11.543 uA, and a trim step of 1.469% where the design
+gives 1.459%. The dac bench then reads a step error of 0.445 LSB against
+0.01 LSB, and a trim step of 2.12% against 1.5%.
 
 Open items
 ----------
@@ -332,4 +1029,27 @@ Open items
 These items are on the pending list in ``signoff/pending``, which CI
 prints whole.
 
-OPEN_ITEMS
+* **Wide changeover, row changeover_wide.** On the extracted core, moving
+  sel from a 3.6 V source to a 2.2 V source and back moves the outputs by
+  about 10% at slow and fast for some microseconds, against the project's
+  5%. The changeover between sources of the specification's rows
+  (changeover) stays within 5% at every corner. Four recorded attempts are
+  in the design notes.
+* **Well assist bias.** The well assist decides before its own bias is
+  established. Its switch beside the lower source is held off by the
+  source difference, and its two switches break before they make, so the
+  back-flow rows are met, but three attempts to hold the assist off until
+  its bias is ready broke the well bench's DC sweeps.
+* **Comparator at slow_bcs.** The comparator bench stops in ngspice at the
+  crossing of ss, -40 C, 2.2 V sources and best-case passives, outside CI.
+  It meets its rows at the other three crossings.
+* **Run time.** A typical system run takes about 170 CPU s against its
+  budget of 150 s, and the CI run's time is in the README against the aims
+  of 30 minutes and 200 CPU minutes.
+* **Drift, a stretch row.** After calibration at 27 C the outputs drift by
+  about 3000 ppm/C against 1000 ppm/C.
+* **Flow density rules.** The trim logic's flow runs its rule check without
+  the global density rules, which your top level judges.
+* **Figure labels.** signoff's log calls every whole-IP and model figure
+  "on the schematic", although those runs simulate the extracted core. This
+  datasheet names the netlist of each row.

@@ -242,8 +242,10 @@ Runs that still stopped under the 20 ns cap
    under trap and under gear with maxord=2. With the cap at 10 ns, all eight
    typical samples and the three project cases completed in a local run of
    the system bench at tt, and the three slow ramp runs that had stopped at
-   14.0 us completed too. The whole-IP options now sit once in
-   ``benches/harness.inc`` (gear, reltol 1e-4, KLU and a 10 ns cap). The
+   14.0 us completed too. The whole-IP options then sat once in
+   ``benches/harness.inc`` (gear, reltol 1e-4, KLU and a 10 ns cap), and
+   each deck now sets its own reltol (see "Run time of the whole-IP
+   benches"). The
    cap costs run time, which the system bench recovers by ending soon after
    its changeover. A 12-run system bench at tt took about 137 CPU seconds a
    run on one thread (local run).
@@ -614,8 +616,9 @@ A changeover that moves the outputs more on the drawn core
    core's step from -13.3% to -10.6% and slowed its recovery, so the
    capacitive division is not the whole cause, and the rest is not found
    yet. On the layout that draws the multiplexer's later devices, the system
-   bench at tt with ``core_layout`` set, as ``make extracted`` runs it,
-   gives 9.25% for the same case (local run).
+   bench at tt on Magic's extraction of the core gives 9.25% for the same
+   case (local run), and the reduced extraction that CI now simulates
+   gives 9.84% at fast and 11.5% at slow (CI run).
 
 Run time of the system bench on the extracted core
    The first system run at tt on the extracted core took 341 s of wall time
@@ -668,6 +671,20 @@ A CI script that stopped at its first check
    stopped with "unexpected EOF" before it ran anything. The message now
    has no apostrophe, and ``bash -n .ci/run`` reads the script.
 
+Flow figures that signoff did not read
+   The first CI run with the flow bench failed the rows flow_setup_slack,
+   flow_hold_slack and flow_violations with no value, although the flow
+   had run. ``flow/run.sh`` printed ``flow.setup_slack_ns = 98.6053``, and
+   signoff adds the bench's name itself, so it looked for
+   ``setup_slack_ns = number``. The script now prints the names without
+   the prefix, and ``signoff sim`` of the flow bench reads all three.
+
+Attempt records that signoff reads as files
+   The same CI run stopped the row changeover_wide with an error, because
+   its ``out_of_reach`` list held the three attempts as sentences, and
+   signoff reads each entry as the path of a record. The list is gone. The
+   attempts stay in these notes, and the row stays on the pending list.
+
 Run time of the whole-IP benches
    A system run at tt took 244 CPU s on one thread against its budget of
    150 s, and the CI run of the second milestone 261 CPU minutes against
@@ -699,7 +716,10 @@ wcs passives. The first run found break before make reversed at slow_high
 (mux_bbm_order -0.06 ns), which the delayed make of the gate drivers mended
 (see "Make before break at slow and cold with 3.6 V sources"). The case is
 now the row mux_bbm_order_high at the slow corner with 3.6 V sources. The
-table gives the last local run of ``make crossings`` on the merged design.
+table gives the last local run of ``make crossings``, made after the well
+assist's second inverter changed (see "Back-flow into vs2 on the drawn
+core"). Against the run before that change, only mux_bridge moved, from
+0.92 to 0.893 uA.
 The comparator bench stops at slow_bcs at 15.5 us, where ngspice names
 vdda. That case is on the pending list.
 
@@ -833,7 +853,7 @@ vdda. That case is on the pending list.
         - met
       * - mux_bridge
         - at most 2 uA
-        - 0.92 uA
+        - 0.893 uA
         - slow_bcs
         - met
       * - mux_quiescent
@@ -887,11 +907,11 @@ Model blocks that failed their operating point under mismatch
 
 Code sweep tables that later runs overwrote
    Every block deck of the model bench wrote its currents to one table,
-   blocks.txt, so the code sweep's table was gone once the mid-scale and
+   ``blocks.txt``, so the code sweep's table was gone once the mid-scale and
    mismatch runs had finished, and the DAC transfer picture could not be
    drawn from the run folder. The fits were right, since each run was read
    before the next started. Each block deck now writes a table of its own
-   name (sweep.txt, midscale_-40c.txt and so on).
+   name (``sweep.txt``, ``midscale_-40c.txt`` and so on).
 
 Agreement with the transistors
    The fitted parameters and both calibrations at each corner are below.

@@ -90,7 +90,9 @@ def limit_text(row):
 
 
 def figure_text(value, unit):
-    return f"{value:.3g} {unit}".strip()
+    """Return a figure to three significant digits, whole above a thousand."""
+    number = f"{value:.0f}" if abs(value) >= 1000 else f"{value:.3g}"
+    return f"{number} {unit}".strip()
 
 
 def table(rows, values):

@@ -101,3 +101,8 @@ def test_run_without_any_row_fails(tmp_path, capsys):
     configuration, table = write_run(tmp_path, "row,where,value,unit,netlist\nother,tt,1,%,schematic\n")
     assert results_table.main([str(table), "--config", str(configuration)]) == 1
     assert "no row" in capsys.readouterr().err
+
+
+def test_large_figures_are_whole():
+    assert results_table.figure_text(3048.75, "ppm/C") == "3049 ppm/C"
+    assert results_table.figure_text(0.000227, "%") == "0.000227 %"

@@ -25,7 +25,110 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The table gives each row's worst figure at each corner, beside its limit,
+from the CI run of commit 9839a20 (`.ci/run` on a clean clone with an
+empty HOME). The commits after it change the documents, the pictures, the
+results table's script and the wording of the pending list, and no circuit,
+bench or configuration. The whole-IP benches (system, system_cells, ramp
+and crossing) and the model bench simulate the drawn core's extraction
+beside the schematics of the fan-out, the comparator and the logic's
+buffers, and the other benches simulate their blocks' schematics. The trim
+logic runs as its RTL through d_cosim, except in `system_cells`, where it
+runs as the kit's standard cells. "calibrated" is the worst of eight
+mismatch samples at each corner. A blank cell is a corner that the row does
+not ask for. `scripts/results_table.py` writes the table from the run's
+values, and `doc/datasheet.rst` holds the same table with the rest of the
+figures: errors before and after calibration, the model's parameters, the
+long sweeps, the trim logic, the drawn core and the planted faults.
+
+| Row | Bench | Netlist | Limit | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| calibrated | system | extracted core | at most 4 % | 1.76 % | 1.09 % | 1.88 % |
+| function_tt | system | extracted core | at most 4 % | 0.192 % |  |  |
+| function | system | extracted core | at most 4 % | 0.192 % | 0.0592 % | 1.14 % |
+| changeover_tt | system | extracted core | at most 5 % | 0.519 % |  |  |
+| changeover | system | extracted core | at most 5 % | 0.519 % | 3.69 % | 2.74 % |
+| quiescent | system | extracted core | at most 60 uA | 23.6 uA |  |  |
+| uncalibrated | system | extracted core | no limit | 16.2 % | 16.5 % | 53.2 % |
+| well | well | schematic | at most 250 mV | 24.6 mV | 15.2 mV | 28 mV |
+| ramp | ramp | extracted core | at most 100 us | 53.5 us | 53.8 us | 53.8 us |
+| crossing | crossing | extracted core | at most 5 % | 2.88 % | 3.7 % | 2.17 % |
+| crossing_code | crossing | extracted core | at most 0 | 0 | 0 | 0 |
+| output_regulation | outreg | schematic | at most 2 % | 0.0679 % | 0.0518 % | 0.136 % |
+| startup | startup | schematic | at most 20 us | 10.5 us | 11.8 us | 8.48 us |
+| trim_step | dac | schematic | at most 1.5 % | 1.46 % | 1.46 % | 1.46 % |
+| trim_range_low | dac | schematic | at least 45 % | 46 % | 46 % | 46 % |
+| trim_range_high | dac | schematic | at least 45 % | 46 % | 46 % | 46 % |
+| model_agreement | model | model and extracted core | at most 1.5 % | 0.0843 % | 0.0307 % | 0.362 % |
+| drift | model | model and extracted core | at most 1000 ppm/C (stretch) | 3044 ppm/C | 3049 ppm/C | 3044 ppm/C |
+| logic_bench | logic | RTL, mapped netlist and model | at most 0 | 0 |  |  |
+| logic_reset | logic | RTL, mapped netlist and model | at most 0 | 0 |  |  |
+| flow_setup_slack | flow | routed logic | at least 0 ns | 98.6 ns |  |  |
+| flow_hold_slack | flow | routed logic | at least 0 ns | 0.119 ns |  |  |
+| flow_violations | flow | routed logic | at most 0 | 0 |  |  |
+| function_cells_tt | system_cells | extracted core | at most 4 % | 0.192 % |  |  |
+| midcode_tt | system | extracted core | at most 4 % | 0.276 % |  |  |
+| search_changeover_tt | system | extracted core | at most 4 % | 0.127 % |  |  |
+| calibrated_nominal | system | extracted core | at most 1.4 % | 0.192 % | 0.0592 % | 1.14 % |
+| search_late_sel_tt | system | extracted core | at most 4 % | 0.127 % |  |  |
+| search_late_sel_restart_tt | system | extracted core | at least 80 us | 103 us |  |  |
+| changeover_wide | system | extracted core | at most 5 % |  | 11.5 % | 9.84 % |
+| crossing_calibrated | crossing | extracted core | at most 4 % | 0.24 % | 0.0857 % | 1.35 % |
+| ramp_calibrated | ramp | extracted core | at most 4 % | 0.192 % | 0.0608 % | 1.14 % |
+| unequal_ramps | ramp | extracted core | at most 4 % | 0.192 % | 0.0608 % | 1.17 % |
+| ramp_backflow | ramp | extracted core | at most 2 uA | 1.61 uA | 0.165 uA | 1.44 uA |
+| unequal_ramps_backflow | ramp | extracted core | at most 2 uA | 0.851 uA | 0.8 uA | 0.564 uA |
+| midscale_low | dac | schematic | at least 7.6 uA | 11.5 uA | 8.29 uA | 15.1 uA |
+| midscale_high | dac | schematic | at most 16.8 uA | 11.5 uA | 8.29 uA | 15.1 uA |
+| dac_step_error | dac | schematic | at most 0.01 LSB | 5.78e-05 LSB | 0.00172 LSB | 2.27e-05 LSB |
+| dac_headroom | dac | schematic | at most 0.1 % | 0.000227 % | 0.0197 % | 0.00559 % |
+| reference_line | startup | schematic | at most 1 %/V | 0.0373 %/V | 0.0351 %/V | 0.051 %/V |
+| reference_zero_start | startup | schematic | at most 20 us | 13.1 us | 14.8 us | 11.6 us |
+| shifter_flip_high_rise | shifter | schematic | at most 50 ns |  | 1.68 ns |  |
+| shifter_flip_high_fall | shifter | schematic | at most 50 ns |  | 0.699 ns |  |
+| shifter_rise | shifter | schematic | at most 50 ns | 1.66 ns | 2.43 ns | 1.36 ns |
+| shifter_fall | shifter | schematic | at most 50 ns | 0.386 ns | 0.647 ns | 0.251 ns |
+| shifter_hold | shifter | schematic | at most 100 mV | 0.0463 mV | 0.0259 mV | 0.0414 mV |
+| mux_well_plan | well | schematic | at most 150 mV | 24.6 mV | 15.2 mV | 28 mV |
+| mux_drop | muxramp | schematic | at most 50 mV | 6.96 mV | 9.42 mV | 5.61 mV |
+| mux_off | muxramp | schematic | at most 0.1 uA | 3.07e-05 uA | 3.47e-06 uA | 0.00276 uA |
+| mux_bbm_gap | muxramp | schematic | at most 20 ns | 2.57 ns | 2.63 ns | 2.59 ns |
+| mux_bbm_order | muxramp | schematic | at least 0 ns | 2.54 ns | 2.62 ns | 2.57 ns |
+| mux_bbm_order_high | muxramp | schematic | at least 0 ns |  | 1.72 ns |  |
+| mux_bbm_droop | muxramp | schematic | at most 100 mV | 4.44 mV | 5.06 mV | 0.971 mV |
+| mux_bridge | muxramp | schematic | at most 2 uA | 0.0825 uA | 0.847 uA | 0.0641 uA |
+| mux_quiescent | muxramp | schematic | at most 0.5 uA | 0.145 uA | 0.141 uA | 0.283 uA |
+| comparator_common_mode | comparator | schematic | at least 0.6 V | 0.716 V | 0.687 V | 0.743 V |
+| comparator_headroom | comparator | schematic | at most 0.8 V | 0.716 V | 0.687 V | 0.743 V |
+| comparator_decision | comparator | schematic | at most 200 ns | 1.83 ns | 2.45 ns | 1.52 ns |
+| comparator_correct | comparator | schematic | at least 1 | 1 | 1 | 1 |
+| comparator_kickback | comparator | schematic | at most 0.9 mV | 0.37 mV | 0.259 mV | 0.518 mV |
+| copy_tracking | copy | schematic | at most 0.3 % | 0.00647 % | 0.0371 % | 0.0135 % |
+| search_settling | settle | schematic | at most 0.1 LSB | 0.0338 LSB | 0.0327 LSB | 0.0394 LSB |
+
+The IP's configuration ends SIGNOFF OPEN: every row is met except
+changeover_wide, a row of the project's own, which is on the pending list
+with its figure. The drawn core's configuration ends SIGNOFF PASS, with
+these rows.
+
+| Row | Bench | Netlist | Limit | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| midscale | midscale | extracted core | at least 7.6 uA, at most 16.8 uA | 11.5 uA | 8.29 uA | 15.1 uA |
+| lu_b_worst | rules | drawn core | at most 20 um | 11 um | 11 um | 11 um |
+| lu_b_violations | rules | drawn core | at most 0 | 0 | 0 | 0 |
+| wide_space_violations | rules | drawn core | at most 0 | 0 | 0 | 0 |
+
+The planted faults copy_mirror_width, dac_unit_width, reference_missing_via
+and sel_fall_capture were each caught by their rows in the same run.
+
+| Corner | Untrimmed, worst with mismatch | Calibrated, worst with mismatch |
+|---|---|---|
+| tt | 20.2% | 1.76% |
+| slow | 18.9% | 1.09% |
+| fast | 57.5% | 1.88% |
+
+The untrimmed and calibrated errors are the worst output of the nominal run
+and the eight mismatch samples at each corner (CI run, extracted core).
 
 ## Ports
 
@@ -246,4 +349,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list in
 
 The test command of the project is `make test`. CI runs it through `.ci/run`.
 
-RUNTIME_PLACEHOLDER
+The CI run of commit 9839a20 (`.ci/run` on a clean clone with an empty
+HOME, on this machine's eight cores with nothing else running) took 1825 s
+of wall time and 187 CPU minutes (185.6 user and 1.7 system), against the
+aims of 30 minutes and 200 CPU minutes. The wall time is 25 s over its aim.
+A typical system run takes about 170 CPU s on one thread against its budget
+of 150 s (local run). Both are on the pending list.
