@@ -106,10 +106,11 @@ long sweeps, the trim logic, the drawn core and the planted faults.
 | copy_tracking | copy | schematic | at most 0.3 % | 0.00647 % | 0.0371 % | 0.0135 % |
 | search_settling | settle | schematic | at most 0.1 LSB | 0.0338 LSB | 0.0327 LSB | 0.0394 LSB |
 
-The IP's configuration ends SIGNOFF OPEN: every row is met except
+The IP's configuration ends SIGNOFF OPEN. Every row is met except
 changeover_wide, a row of the project's own, which is on the pending list
-with its figure. The drawn core's configuration ends SIGNOFF PASS, with
-these rows.
+with its figure, and the stretch row drift, which gates nothing and is
+missed at 3049 ppm/C against 1000 ppm/C. The drawn core's configuration
+ends SIGNOFF PASS, with these rows.
 
 | Row | Bench | Netlist | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
