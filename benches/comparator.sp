@@ -51,7 +51,9 @@ Ccomp comp 0 5f
 .save v(clk) v(comp) v(outp) v(outn) v(ical) v(vref) v(vddl)
 
 .control
-tran 1n 40u 0 10n
+* Cap the step at 2 ns, since with a 10 ns cap a Newton step ran away at the
+* clock edge of 15.5 us at ss, -40 C, 2.2 V with bcs passives (design notes).
+tran 1n 40u 0 2n
 
 let logic = v(vddl)[length(v(vddl)) - 1]
 let half = logic / 2

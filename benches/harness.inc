@@ -5,9 +5,9 @@
 * simulator settings
 * Cap the step at 10 ns. Without the cap a Newton step ran away in the
 * multiplexer's weak loops during the ramp, or in a regenerating latch at a
-* clock edge (design notes). Each deck that includes the harness sets its
-* own .options line, since the transistor-level logic needs a tighter
-* reltol than the co-simulated logic.
+* clock edge (design notes). reltol 1e-3 gives the same figures as 1e-4
+* within 0.7% in two thirds to three quarters of the time (design notes).
+.options method=gear reltol=1e-3 klu
 .param step_cap=10n
 
 * logic supply

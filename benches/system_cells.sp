@@ -1,11 +1,6 @@
 * originbias system bench with the trim logic as kit cells
 .include harness.inc
 
-* simulator settings
-* Hold reltol at 1e-4, since the kit's flip-flops stop ngspice under looser
-* settings (design notes).
-.options method=gear reltol=1e-4 klu
-
 * device under test
 Xdut vs1 vs2 vddl 0 sel clk rst_n start done code0 code1 code2 code3 code4 code5
 + iout0 iout1 iout2 iout3 iout4 iout5 ical vref originbias

@@ -1040,9 +1040,6 @@ prints whole.
   source difference, and its two switches break before they make, so the
   back-flow rows are met, but three attempts to hold the assist off until
   its bias is ready broke the well bench's DC sweeps.
-* **Comparator at slow_bcs.** The comparator bench stops in ngspice at the
-  crossing of ss, -40 C, 2.2 V sources and best-case passives, outside CI.
-  It meets its rows at the other three crossings.
 * **Run time.** A typical system run takes about 170 CPU s against its
   budget of 150 s, and the CI run's time is in the README against the aims
   of 30 minutes and 200 CPU minutes.

@@ -701,7 +701,10 @@ Run time of the whole-IP benches
       benches at the three corners, mismatch samples included, completed
       in 148 CPU minutes, and the ramp bench gave the same figures at tt
       and fast as at 1e-4 within 0.7% (local runs). The system_cells
-      bench, with the kit's flip-flops, stays at 1e-4.
+      bench, with the kit's flip-flops, first stayed at 1e-4. At 1e-3 it
+      ran in 7.2 minutes where the CI run at 1e-4 took 12.7, with the
+      calibrated error at 0.19196% against 0.191924% (local run), so every
+      whole-IP bench now takes reltol 1e-3 from ``benches/harness.inc``.
 
 Corner crossings
 ----------------
@@ -720,8 +723,10 @@ table gives the last local run of ``make crossings``, made after the well
 assist's second inverter changed (see "Back-flow into vs2 on the drawn
 core"). Against the run before that change, only mux_bridge moved, from
 0.92 to 0.893 uA.
-The comparator bench stops at slow_bcs at 15.5 us, where ngspice names
-vdda. That case is on the pending list.
+The comparator bench stopped at slow_bcs at 15.5 us, where ngspice named
+vdda, until its step cap went from 10 ns to 2 ns (see "Comparator bench
+stopping at slow_bcs"). The comparator rows in the table come from the run
+with the 2 ns cap.
 
    .. list-table::
       :header-rows: 1
@@ -863,29 +868,43 @@ vdda. That case is on the pending list.
         - met
       * - comparator_common_mode
         - at least 0.6 V
-        - none at slow_bcs, 0.688 V at slow_high
+        - 0.687 V
         - slow_bcs
-        - not measured at slow_bcs, where the run stops at 15.5 us
+        - met
       * - comparator_headroom
         - at most 0.8 V
-        - none at slow_bcs, 0.743 V at fast_wcs
-        - slow_bcs
-        - not measured at slow_bcs, where the run stops at 15.5 us
+        - 0.743 V
+        - fast_wcs
+        - met
       * - comparator_decision
         - at most 200 ns
-        - none at slow_bcs, 2.44 ns at slow_high
-        - slow_bcs
-        - not measured at slow_bcs, where the run stops at 15.5 us
+        - 2.44 ns
+        - slow_high
+        - met
       * - comparator_correct
         - at least 1
-        - none at slow_bcs, 1 at the other three
-        - slow_bcs
-        - not measured at slow_bcs, where the run stops at 15.5 us
+        - 1
+        - slow_high
+        - met
       * - comparator_kickback
         - at most 0.9 mV
-        - none at slow_bcs, 0.502 mV at fast_low
-        - slow_bcs
-        - not measured at slow_bcs, where the run stops at 15.5 us
+        - 0.503 mV
+        - fast_low
+        - met
+
+Comparator bench stopping at slow_bcs
+   The comparator bench stopped at the crossing slow_bcs (ss, -40 C, 2.2 V
+   sources, bcs passives) at 15.5 us, a falling clock edge, with a time
+   step too small and trouble at vdda. Three changes were each tried on
+   that crossing and at tt (local runs of ``signoff sim``).
+
+   1. KLU in the options, dropped: the run stopped at the same instant.
+   2. Clock edges of 5 ns in place of 2 ns, dropped: the run completed,
+      but the slower edge moved the decision time from 1.83 to 1.85 ns at
+      tt and measured a different clock.
+   3. A step cap of 2 ns in place of 10 ns, kept: the run completes at
+      every corner and crossing, and the figures at tt, slow and fast are
+      those of the 10 ns cap within 0.01 ns and 0.01 mV.
 
 Model
 -----

@@ -215,14 +215,13 @@ crossing and ramp benches use `originbias_cosim` from
 buffer, with `trim_sar` run as its RTL in Icarus through d_cosim, and kit
 buffers between the logic and the analog blocks. The bench
 `system_cells` keeps the transistor-level logic in the configuration, as the
-row function_cells_tt at the typical corner. It runs about 20 minutes on one
+row function_cells_tt at the typical corner. It runs about 7 minutes on one
 thread.
 
 The kit's PSP model has no voltage limiting, so a Newton step can run away
 in a weak or regenerating loop, and ngspice then stops. The whole-IP benches
-run under gear with KLU and the time step capped at 10 ns
-(`benches/harness.inc`), at reltol 1e-3 with the co-simulated logic and at
-1e-4 in `system_cells`, and the clock pin's edges are built from ten
+run under gear at reltol 1e-3 with KLU and the time step capped at 10 ns
+(`benches/harness.inc`), and the clock pin's edges are built from ten
 stacked segments so that the step stays short while the clock buffer
 switches (see the design notes). ngspice is deterministic, so a given
 netlist stops or runs the same way every time. A row whose run stops is on
