@@ -206,7 +206,7 @@ Rows of the specification and of the project
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives each row's worst figure at each corner, beside its limit,
-from the CI run of commit 9839a20, ``.ci/run`` on a clean clone with an
+from the CI run of commit b9ccaa3, ``.ci/run`` on a clean clone with an
 empty HOME. A blank cell is a corner that the row does not ask for. The calibrated row is the worst of eight mismatch samples at each
 corner. The table is written by ``scripts/results_table.py`` from the run's
 values.
@@ -626,7 +626,7 @@ values.
      - at most 200 ns
      - 1.83 ns
      - 2.45 ns
-     - 1.52 ns
+     - 1.53 ns
    * - comparator_correct
      - comparator
      - schematic
@@ -1040,9 +1040,6 @@ prints whole.
   source difference, and its two switches break before they make, so the
   back-flow rows are met, but three attempts to hold the assist off until
   its bias is ready broke the well bench's DC sweeps.
-* **Run time.** A typical system run takes about 170 CPU s against its
-  budget of 150 s, and the CI run's time is in the README against the aims
-  of 30 minutes and 200 CPU minutes.
 * **Drift, a stretch row.** After calibration at 27 C the outputs drift by
   about 3000 ppm/C against 1000 ppm/C.
 * **Flow density rules.** The trim logic's flow runs its rule check without

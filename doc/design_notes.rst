@@ -703,8 +703,13 @@ Run time of the whole-IP benches
       and fast as at 1e-4 within 0.7% (local runs). The system_cells
       bench, with the kit's flip-flops, first stayed at 1e-4. At 1e-3 it
       ran in 7.2 minutes where the CI run at 1e-4 took 12.7, with the
-      calibrated error at 0.19196% against 0.191924% (local run), so every
-      whole-IP bench now takes reltol 1e-3 from ``benches/harness.inc``.
+      calibrated error at 0.19196% (local run) against 0.191924% (CI run),
+      so every whole-IP bench now takes reltol 1e-3 from
+      ``benches/harness.inc``.
+
+   With all of these, the CI run of commit b9ccaa3 took 1523 s of wall
+   time and 183 CPU minutes, and a typical system run on the same clone
+   took 116.6 CPU s on one thread with nothing else running.
 
 Corner crossings
 ----------------

@@ -26,10 +26,9 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
 ## Results
 
 The table gives each row's worst figure at each corner, beside its limit,
-from the CI run of commit 9839a20 (`.ci/run` on a clean clone with an
-empty HOME). The commits after it change the documents, the pictures, the
-results table's script and the wording of the pending list, and no circuit,
-bench or configuration. The whole-IP benches (system, system_cells, ramp
+from the CI run of commit b9ccaa3 (`.ci/run` on a clean clone with an
+empty HOME). The commits after it change the documents and the pending
+list alone, and no circuit, bench, script or configuration. The whole-IP benches (system, system_cells, ramp
 and crossing) and the model bench simulate the drawn core's extraction
 beside the schematics of the fan-out, the comparator and the logic's
 buffers, and the other benches simulate their blocks' schematics. The trim
@@ -100,7 +99,7 @@ long sweeps, the trim logic, the drawn core and the planted faults.
 | mux_quiescent | muxramp | schematic | at most 0.5 uA | 0.145 uA | 0.141 uA | 0.283 uA |
 | comparator_common_mode | comparator | schematic | at least 0.6 V | 0.716 V | 0.687 V | 0.743 V |
 | comparator_headroom | comparator | schematic | at most 0.8 V | 0.716 V | 0.687 V | 0.743 V |
-| comparator_decision | comparator | schematic | at most 200 ns | 1.83 ns | 2.45 ns | 1.52 ns |
+| comparator_decision | comparator | schematic | at most 200 ns | 1.83 ns | 2.45 ns | 1.53 ns |
 | comparator_correct | comparator | schematic | at least 1 | 1 | 1 | 1 |
 | comparator_kickback | comparator | schematic | at most 0.9 mV | 0.37 mV | 0.259 mV | 0.518 mV |
 | copy_tracking | copy | schematic | at most 0.3 % | 0.00647 % | 0.0371 % | 0.0135 % |
@@ -349,9 +348,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list in
 
 The test command of the project is `make test`. CI runs it through `.ci/run`.
 
-The CI run of commit 9839a20 (`.ci/run` on a clean clone with an empty
-HOME, on this machine's eight cores with nothing else running) took 1825 s
-of wall time and 187 CPU minutes (185.6 user and 1.7 system), against the
-aims of 30 minutes and 200 CPU minutes. The wall time is 25 s over its aim.
-A typical system run takes about 170 CPU s on one thread against its budget
-of 150 s (local run). Both are on the pending list.
+The CI run of commit b9ccaa3 (`.ci/run` on a clean clone with an empty
+HOME, on this machine's eight cores with nothing else running) took 1523 s
+of wall time and 183 CPU minutes (181.0 user and 1.7 system), within the
+aims of 30 minutes and 200 CPU minutes. A typical system run, `signoff sim
+scripts/typical.toml system --corner tt --samples 0` on the same clone,
+took 116.6 CPU s on one thread against its budget of 150 s.
