@@ -1017,9 +1017,19 @@ Density rules on a block that is not a die
    with the flow's metal fill switched on, while the routing itself had no
    violation (``bash flow/run.sh`` with the density rules on, local runs).
    These rules judge the fill of a finished die, and trim_sar sits inside
-   the radio's die, whose fill is set at its top level. ``flow/run.sh``
-   therefore runs the deck with its density rules off, and the pending list
-   says so in the row flow_density.
+   the radio's die, whose fill is set at its top level. Three attempts are
+   recorded.
+
+   1. No fill: 15 violations, one each of the Activ, GatPoly, Metal1 to
+      Metal5, TopMetal1 and TopMetal2 density and fill rules.
+   2. The flow's metal fill (USE_FILL=1): 13 violations.
+   3. The kit's KLayout filler script (``filler.py`` with its Activ,
+      GatPoly, Metal and TopMetal fill macros) on the routed layout: it
+      added a few hundred shapes, and the deck still reported the same 15
+      rules (local run of the flow's deck with its density rules on).
+
+   ``flow/run.sh`` therefore runs the deck with its density rules off, and
+   the pending list says so in the row flow_density.
 
 Measurement
 -----------
