@@ -1024,9 +1024,9 @@ Density rules on a block that is not a die
       Metal5, TopMetal1 and TopMetal2 density and fill rules.
    2. The flow's metal fill (USE_FILL=1): 13 violations.
    3. The kit's KLayout filler script (``filler.py`` with its Activ,
-      GatPoly, Metal and TopMetal fill macros) on the routed layout: it
-      added a few hundred shapes, and the deck still reported the same 15
-      rules (local run of the flow's deck with its density rules on).
+      GatPoly, Metal and TopMetal fill macros) on the routed layout: the
+      deck still reported the same 15 rules (local run of the flow's deck
+      with its density rules on).
 
    ``flow/run.sh`` therefore runs the deck with its density rules off, and
    the pending list says so in the row flow_density.
