@@ -100,9 +100,9 @@ layout: $(LAYOUT)/core.gds
 # so that the whole-IP benches evaluate as many devices as on the schematic.
 EXTRACTED := build/extracted
 
-$(EXTRACTED)/core_reduced.spice: $(LAYOUT)/core.gds scripts/merge_extracted.py circuits/core.sp
+$(EXTRACTED)/core_reduced.spice: $(LAYOUT)/core.gds scripts/merge_units.py circuits/core.sp
 	signoff extract signoff/core.toml core
-	$(PYTHON) scripts/merge_extracted.py $(EXTRACTED)/core.spice circuits/core.sp core $@
+	$(PYTHON) scripts/merge_units.py $(EXTRACTED)/core.spice circuits/core.sp core $@
 
 extraction: $(EXTRACTED)/core_reduced.spice
 

@@ -1018,9 +1018,10 @@ deliberate test bug.
      - caught, 22 failed checks
 
 The fault dac_unit_width also moves the model's figures. With it, a local
-run of the model bench at tt fits a mid-scale current of 11.581 uA where
-the design gives 11.543 uA, and a trim step of 1.469% where the design
-gives 1.459%. The dac bench then reads a step error of 0.445 LSB against
+run of the model bench at tt on the redrawn and extracted core fits a
+mid-scale current of 11.581 uA where the design gives 11.543 uA (CI run),
+and a trim step of 1.469% where the design gives 1.459%. The dac bench on
+the patched schematic then reads a step error of 0.445 LSB against
 0.01 LSB, and a trim step of 2.12% against 1.5%.
 
 Open items

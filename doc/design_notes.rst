@@ -626,7 +626,7 @@ Run time of the system bench on the extracted core
    the machine, against about 150 CPU s on the schematic. Magic's netlist
    holds each unit, finger and dummy of the matched arrays as a device of
    its own, 610 MOS devices where the schematic has 274, and ngspice spends
-   its time evaluating PSP devices. ``scripts/merge_extracted.py`` now
+   its time evaluating PSP devices. ``scripts/merge_units.py`` now
    reduces the extraction before the benches read it. It drops the 99
    dummies whose four terminals sit on one net, and merges the units that
    the schematic holds as one instance with m, keeping Magic's wiring and
@@ -684,6 +684,24 @@ Attempt records that signoff reads as files
    its ``out_of_reach`` list held the three attempts as sentences, and
    signoff reads each entry as the path of a record. The list is gone. The
    attempts stay in these notes, and the row stays on the pending list.
+
+A typical run that failed on a row of other corners
+   ``make typical`` ran ``signoff sim`` of the system bench with
+   ``--corner tt`` on the IP's configuration. That option moves every row
+   to tt, so the project's row changeover_wide, written for slow and fast,
+   was judged at tt too, missed there at 9.25%, and ``signoff sim`` exited
+   1. ``make typical`` now runs ``scripts/typical.toml``, which holds the
+   specification's rows alone with the same cells and system bench, and
+   exits 0 on a clean clone.
+
+Well curves that the picture script refused
+   The well curve deck counted its curves in a vector, which each dc run
+   lost when it opened a new plot, so the deck logged an error and no
+   count, and ``scripts/plot_well.py`` refused the run. The deck now counts
+   in a shell variable and reports ten curves. The script also refused the
+   deck that signoff runs, since signoff writes the multiplexer's
+   subcircuits inline where the bench includes them. It now accepts either
+   form, with a test of each.
 
 Run time of the whole-IP benches
    A system run at tt took 244 CPU s on one thread against its budget of

@@ -258,7 +258,7 @@ whole-IP benches onto the extracted core, found these cases.
        Magic's extraction took about three times as long, so no row of the
        whole IP was met on the drawn core.
      - high
-     - ``scripts/merge_extracted.py`` reduces the extraction to the
+     - ``scripts/merge_units.py`` reduces the extraction to the
        schematic's devices with Magic's wiring, and every whole-IP bench
        and the model bench simulate it.
      - the sign-off run in CI, and ``tests/test_extraction.py``.

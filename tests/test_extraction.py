@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from merge_extracted import NetlistError, main, parse_value, read_lines, reduce, schematic_instances  # noqa: E402
+from merge_units import NetlistError, main, parse_value, read_lines, reduce, schematic_instances  # noqa: E402
 
 SCHEMATIC = """* mirror
 .subckt mirror out in g vdd
@@ -194,7 +194,7 @@ def test_main_fails_on_missing_or_garbled_input(tmp_path, capsys, fault):
         extracted.write_text(EXTRACTED.replace("X5 g g vdd vdd sg13_hv_pmos", "X5 g g vdd vdd sg13_hv_pmos garbled"))
     output = tmp_path / "mirror_reduced.spice"
     assert main([str(extracted), str(schematic), cell, str(output)]) == 1
-    assert capsys.readouterr().err.startswith("merge_extracted: ")
+    assert capsys.readouterr().err.startswith("merge_units: ")
     assert not output.exists()
 
 

@@ -77,8 +77,8 @@ def test_flatten_inlines_each_include_relative_to_its_file(tmp_path):
     (tmp_path / "top.sp").write_text("* top\n.include parts/middle.inc\nR1 a b $ROOT/x\n.end\n")
     (tmp_path / "parts" / "middle.inc").write_text("* middle\n.INCLUDE ../leaf.inc\nC1 a 0 1p\n")
     (tmp_path / "leaf.inc").write_text("* leaf $ROOT\n")
-    deck = model.flatten(tmp_path / "top.sp", {"$ROOT": "/work"})
-    assert deck.splitlines() == ["* top", "* middle", "* leaf /work", "C1 a 0 1p", "R1 a b /work/x", ".end"]
+    deck = model.flatten(tmp_path / "top.sp", {"$ROOT": "project"})
+    assert deck.splitlines() == ["* top", "* middle", "* leaf project", "C1 a 0 1p", "R1 a b project/x", ".end"]
 
 
 def test_flatten_fails_on_missing_or_circular_include(tmp_path):

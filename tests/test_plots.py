@@ -191,8 +191,8 @@ def test_crossing_without_done_fails(tmp_path, capsys):
 # Well
 
 def well_folder(folder, reported=2):
-    (folder / "run.sp").write_text("* well\n.include /work/circuits/supply_mux.sp\n"
-                                   ".include /work/circuits/mux_well.sp\n.end\n")
+    (folder / "run.sp").write_text("* well\n.include ../circuits/supply_mux.sp\n"
+                                   ".include ../circuits/mux_well.sp\n.end\n")
     (folder / "run.log").write_text(f"wrote curves\nwell_curves = {reported}\n")
     vs1 = np.linspace(2.2, 3.6, 29)
     for select in (0, 1):

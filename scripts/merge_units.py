@@ -178,13 +178,13 @@ def main(argv=None):
         counts = schematic_instances(arguments.schematic, arguments.cell.lower())
         lines, done = reduce(read_lines(arguments.extracted), counts)
     except (NetlistError, KeyError, ValueError) as error:
-        print(f"merge_extracted: {error}", file=sys.stderr)
+        print(f"merge_units: {error}", file=sys.stderr)
         return 1
 
-    header = (f"* {arguments.cell}, extracted by Magic and reduced by scripts/merge_extracted.py\n"
+    header = (f"* {arguments.cell}, extracted by Magic and reduced by scripts/merge_units.py\n"
               "* Generated file: shorted dummies dropped, parallel units merged where the schematic has one instance.\n")
     Path(arguments.output).write_text(header + "\n".join(lines) + "\n")
-    print(f"merge_extracted: {done['dummies_dropped']} shorted dummies dropped, {done['units_merged']} units "
+    print(f"merge_units: {done['dummies_dropped']} shorted dummies dropped, {done['units_merged']} units "
           f"merged, {done['devices']} devices left, wrote {arguments.output}")
     return 0
 

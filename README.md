@@ -27,8 +27,9 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
 
 The table gives each row's worst figure at each corner, beside its limit,
 from the CI run of commit b9ccaa3 (`.ci/run` on a clean clone with an
-empty HOME). The commits after it change the documents and the pending
-list alone, and no circuit, bench, script or configuration. The whole-IP benches (system, system_cells, ramp
+empty HOME). The commits after it change documents, tests, the pending
+list and the name of the extraction script, and no circuit, bench or
+configuration. The whole-IP benches (system, system_cells, ramp
 and crossing) and the model bench simulate the drawn core's extraction
 beside the schematics of the fan-out, the comparator and the logic's
 buffers, and the other benches simulate their blocks' schematics. The trim
@@ -233,7 +234,7 @@ shifters are drawn as one cell, `core`, whose schematic is
 `circuits/core.sp`. Every whole-IP bench and the model bench simulate its
 extracted netlist. Magic's extraction holds each unit, finger and dummy of
 the matched arrays as a device of its own, so `make extraction` reduces it
-with `scripts/merge_extracted.py`. The script drops the dummies whose
+with `scripts/merge_units.py`. The script drops the dummies whose
 terminals sit on one net and merges the units that the schematic holds as
 one instance, with the schematic's sizes and fingers, and keeps Magic's
 wiring capacitance. The reduced netlist runs as fast as the schematic and
