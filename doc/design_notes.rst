@@ -691,8 +691,8 @@ A typical run that failed on a row of other corners
    to tt, so the project's row changeover_wide, written for slow and fast,
    was judged at tt too, missed there at 9.25%, and ``signoff sim`` exited
    1. ``make typical`` now runs ``scripts/typical.toml``, which holds the
-   specification's rows alone with the same cells and system bench, and
-   exits 0 on a clean clone.
+   specification's rows with the IP's cells and system bench, and which
+   ``signoff/originbias.toml`` includes, so the two cannot drift apart.
 
 Well curves that the picture script refused
    The well curve deck counted its curves in a vector, which each dc run

@@ -28,8 +28,10 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
 The table gives each row's worst figure at each corner, beside its limit,
 from the CI run of commit b9ccaa3 (`.ci/run` on a clean clone with an
 empty HOME). The commits after it change documents, tests, the pending
-list and the name of the extraction script, and no circuit, bench or
-configuration. The whole-IP benches (system, system_cells, ramp
+list and the name of the extraction script, and move the IP's cells and
+system bench into `scripts/typical.toml`, which `signoff/originbias.toml`
+includes, with the same rows, cells and benches. They change no circuit or
+bench. The whole-IP benches (system, system_cells, ramp
 and crossing) and the model bench simulate the drawn core's extraction
 beside the schematics of the fan-out, the comparator and the logic's
 buffers, and the other benches simulate their blocks' schematics. The trim
