@@ -83,14 +83,13 @@ LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CIRCUITS := $(addprefix circuits/,core.sp supply_mux.sp reference.sp trim_dac.sp level_shifter.sp)
 
-$(LAYOUT)/core.gds: layout/core.tcl $(CORE_CIRCUITS) scripts/finish_layout.py
+$(LAYOUT)/core.gds: layout/core.tcl $(CORE_CIRCUITS)
 	@mkdir -p $(LAYOUT)
 	@rm -f $@
 	@echo "drawing the core in Magic, log in $(LAYOUT)/core.log"
 	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(LAYOUT)/core.log 2>&1
 	@test -f $@ || { tail -20 $(LAYOUT)/core.log; echo "error: Magic wrote no $@"; exit 1; }
 	@grep -E "core box|vwell well" $(LAYOUT)/core.log
-	$(PYTHON_EXE) scripts/finish_layout.py $@
 
 layout: $(LAYOUT)/core.gds
 

@@ -1,10 +1,11 @@
 * cascoded beta multiplier reference
 .subckt reference vdda pbias pcasc vss
 
-* Branch current 1.35 uA at tt, 0.97 uA at slow and 1.77 uA at fast, with 4.0 uA drawn in
-* all at tt (5.3 uA at fast) by the two branches and the two cascode bias branches.
-* M1 runs at gm/Id 23 /V, 83% of its weak-inversion value (inversion coefficient about
-* 0.25), and each M2 copy at 28 /V (about 0.03), so the current stays close to PTAT over rppd.
+* Branch current 1.35 uA at tt, 1.19 uA at slow (-40 C) and 1.56 uA at fast (85 C),
+* with about 4 uA drawn in all at tt by the two branches and the two cascode bias
+* branches. M1 runs at gm/Id 23 /V, 83% of its weak-inversion value (inversion
+* coefficient about 0.25), and each M2 copy at 28 /V (about 0.03), so the current
+* follows the thermal voltage over the degeneration's resistance.
 
 * PMOS mirror, eight units a branch
 XM3 top_left pbias vdda vdda sg13_hv_pmos w=1u l=10u m=8       $ same unit as the DAC, 0.168 uA each
@@ -24,12 +25,41 @@ XM27 bottom_right ngate degen vss sg13_hv_nmos w=40u l=2u ng=4
 XM28 bottom_right ngate degen vss sg13_hv_nmos w=40u l=2u ng=4
 XM2C pbias ncasc bottom_right vss sg13_hv_nmos w=10u l=1u ng=2 m=8   $ weak inversion, holds the M2 drain near ngate
 
-* degeneration, 172 squares in five segments
-XR1 degen r12 vss rppd w=1u l=34.3u b=0     $ 44.6 kOhm sets 1.35 uA at tt
-XR2 r12 r23 vss rppd w=1u l=34.3u b=0
-XR3 r23 r34 vss rppd w=1u l=34.3u b=0
-XR4 r34 r45 vss rppd w=1u l=34.3u b=0
-XR5 r45 vss vss rppd w=1u l=34.3u b=0
+* degeneration, 32 segments of rsil in series, 6390 squares and 64 contact heads
+* rsil rises 3100 ppm/K, about as fast as the thermal voltage across it, so the
+* branch current falls only about 250 ppm/K from -40 to 85 C, where rppd would rise 3000.
+XR1 degen r1 vss rsil w=0.5u l=101.8u b=0 $ 45.3 kOhm in all sets 1.35 uA at tt
+XR2 r1 r2 vss rsil w=0.5u l=101.8u b=0
+XR3 r2 r3 vss rsil w=0.5u l=101.8u b=0
+XR4 r3 r4 vss rsil w=0.5u l=101.8u b=0
+XR5 r4 r5 vss rsil w=0.5u l=101.8u b=0
+XR6 r5 r6 vss rsil w=0.5u l=101.8u b=0
+XR7 r6 r7 vss rsil w=0.5u l=101.8u b=0
+XR8 r7 r8 vss rsil w=0.5u l=101.8u b=0
+XR9 r8 r9 vss rsil w=0.5u l=101.8u b=0
+XR10 r9 r10 vss rsil w=0.5u l=101.8u b=0
+XR11 r10 r11 vss rsil w=0.5u l=101.8u b=0
+XR12 r11 r12 vss rsil w=0.5u l=101.8u b=0
+XR13 r12 r13 vss rsil w=0.5u l=101.8u b=0
+XR14 r13 r14 vss rsil w=0.5u l=101.8u b=0
+XR15 r14 r15 vss rsil w=0.5u l=101.8u b=0
+XR16 r15 r16 vss rsil w=0.5u l=101.8u b=0
+XR17 r16 r17 vss rsil w=0.5u l=101.8u b=0
+XR18 r17 r18 vss rsil w=0.5u l=101.8u b=0
+XR19 r18 r19 vss rsil w=0.5u l=101.8u b=0
+XR20 r19 r20 vss rsil w=0.5u l=101.8u b=0
+XR21 r20 r21 vss rsil w=0.5u l=101.8u b=0
+XR22 r21 r22 vss rsil w=0.5u l=101.8u b=0
+XR23 r22 r23 vss rsil w=0.5u l=101.8u b=0
+XR24 r23 r24 vss rsil w=0.5u l=101.8u b=0
+XR25 r24 r25 vss rsil w=0.5u l=101.8u b=0
+XR26 r25 r26 vss rsil w=0.5u l=101.8u b=0
+XR27 r26 r27 vss rsil w=0.5u l=101.8u b=0
+XR28 r27 r28 vss rsil w=0.5u l=101.8u b=0
+XR29 r28 r29 vss rsil w=0.5u l=101.8u b=0
+XR30 r29 r30 vss rsil w=0.5u l=101.8u b=0
+XR31 r30 r31 vss rsil w=0.5u l=101.8u b=0
+XR32 r31 vss vss rsil w=0.5u l=101.8u b=0
 
 * NMOS cascode bias, M1 plus M2C in a stack
 XM7 ncasc pbias vdda vdda sg13_hv_pmos w=1u l=10u m=4          $ four units, 0.67 uA

@@ -547,7 +547,9 @@ Resistors that were no device
    Magic writes rppd without EXTBlock, and signoff takes a resistor body
    not covered by EXTBlock as no device. ``scripts/finish_layout.py`` adds
    it over the whole implant of each resistor cell after Magic has written
-   the GDS.
+   the GDS. Since the degeneration became rsil (see "Reference current
+   against temperature"), the core holds no rppd, Magic's rsil passes DRC
+   and LVS as written, and the script is gone.
 
 A DAC sweep that stopped once the blocks lost their wire loads
    With the wire loads gone from the reference and the DAC, the dac bench,

@@ -174,7 +174,7 @@ proc device_cell {model width length} {
     set instance "generated[dict size $generated]"
     switch -glob $model {
         sg13_* {magic::gencell sg13g2::$model $instance w $width l $length nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0}
-        rppd {magic::gencell sg13g2::rppd $instance w $width l $length bar 0 guard 0}
+        rppd - rsil {magic::gencell sg13g2::$model $instance w $width l $length bar 0 guard 0}
         cap_cmim {magic::gencell sg13g2::cap_cmim $instance w $width l $length}
     }
     set name ""
@@ -271,7 +271,7 @@ proc terminals {unit origin_x origin_y options} {
             lappend found [list $gate_net $gate $gate_y $gate metal2 G]
             lappend found [list $source_net $source_x $pad_y $source metal1 S]
         }
-        rppd {
+        rppd - rsil {
             lassign [dict get $info R1] top_x top_y
             lassign [dict get $info R2] bottom_x bottom_y
             lassign $nets top_net bottom_net
@@ -500,7 +500,7 @@ proc build {left} {
                     rect metal1 [expr {$x - $wire / 2}] [expr {$y - 0.35}] [expr {$x + $wire / 2}] [expr {$y + 0.15}]
                 }
                 default {
-                    pad $x $y $layer [dict get {T 1 C1 1 C2 -1 R1 0 R2 0} $name]
+                    pad $x $y $layer [dict get {T 1 C1 1 C2 -1 R1 1 R2 -1} $name]
                 }
             }
             if {$column != $x} {hwire metal3 $x $column $y}
@@ -881,7 +881,11 @@ row [of Xreference.XM2C]
 row [of Xreference.XM8A Xreference.XM8B Xreference.XM9A Xreference.XM9B]
 row [of Xreference.XMSD Xreference.XMR Xreference.XMRD Xreference.XMINJ Xreference.XMINJC]
 row [of Xreference.XMSU]
-row [of Xreference.XR1 Xreference.XR2 Xreference.XR3 Xreference.XR4 Xreference.XR5]
+set segments {}
+for {set index 1} {$index <= 32} {incr index} {
+    lappend segments {*}[of Xreference.XR$index]
+}
+row $segments
 row [of Xreference.XCS Xreference.XCR Xreference.XCP]
 row [of Xreference.XCC]
 

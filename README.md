@@ -257,12 +257,11 @@ labels are. From the bottom up, the cell holds these parts.
 |---|---|
 | matched array | the reference's PMOS mirror units and the DAC's 102 units, 8 columns by 16 rows in common centroid, dummies around, each cascode row above its unit row |
 | DAC switches | the steering switches of the six bits and the half unit |
-| reference | the NMOS pair as a three by three array with M1 in the centre, its cascodes, the bias and start-up devices, the rppd degeneration and the bias capacitors |
+| reference | the NMOS pair as a three by three array with M1 in the centre, its cascodes, the bias and start-up devices, the 32 rsil segments of the degeneration and the bias capacitors |
 | shifters | the eight code shifters, one row for each kind of transistor |
 | multiplexer | its NMOS rows, its PMOS rows in one well on vwell, and its capacitors, ringed by substrate ties |
 
-`make layout` writes `build/layout/core.gds` and adds the EXTBlock layer
-that Magic leaves out of the rppd resistors. `make picture` renders it to
+`make layout` writes `build/layout/core.gds`. `make picture` renders it to
 `doc/core_layout.png`. The configuration `signoff/core.toml` checks the cell
 alone: DRC, LVS, extraction, its untrimmed mid-scale current at the three
 corners, and the substrate-tie distance and wide-line spacing that
