@@ -34,7 +34,9 @@ of the two sources, a comparator assist holds it there when the sources are
 nearly equal, and level shifters referred to vwell drive the pass devices,
 so that no pass device's drain junction ever opens into its well.
 
-A cascoded beta multiplier on an rppd resistor sets the bias. A trim DAC of
+A cascoded beta multiplier on an rsil resistor sets the bias. The resistor's
+rise with temperature cancels that of the thermal voltage across it, so the
+bias moves by only about 250 ppm/C. A trim DAC of
 37 fixed units, six binary bits and a half-unit round cell mirrors it into
 the fan-out, whose master feeds six cascoded NMOS sinks and, while
 calibrating, a seventh leg whose PMOS copy drives ical. The trim logic,
@@ -714,48 +716,52 @@ comparator model without offset.
      - slow
      - fast
    * - Mid-scale current, transistors
-     - 11.543 uA
-     - 8.294 uA
-     - 15.212 uA
+     - 11.538 uA
+     - 10.222 uA
+     - 13.463 uA
    * - Trim step
      - 1.459%
      - 1.461%
      - 1.449%
    * - Temperature slope at mid-scale
-     - 3044 ppm/C
-     - 3831 ppm/C
-     - 2588 ppm/C
+     - -232 ppm/C
+     - -188 ppm/C
+     - -277 ppm/C
    * - Copy gain against the outputs
      - -0.005%
-     - 0.006%
-     - -0.010%
+     - 0.001%
+     - -0.011%
    * - Output sigma, six samples
-     - 0.26%
-     - 0.36%
-     - 0.20%
+     - 0.27%
+     - 0.35%
+     - 0.21%
    * - Copy sigma, six samples
-     - 0.29%
-     - 0.40%
-     - 0.23%
+     - 0.34%
+     - 0.41%
+     - 0.28%
    * - Code, transistors and model
      - 22 and 22
-     - 45 and 45
-     - 7 and 7
+     - 30 and 30
+     - 13 and 13
    * - Calibrated current, transistors
-     - 10.019 uA
-     - 9.994 uA
-     - 9.886 uA
+     - 10.022 uA
+     - 10.083 uA
+     - 9.920 uA
    * - Calibrated current, model
-     - 10.028 uA
-     - 9.991 uA
-     - 9.922 uA
+     - 10.023 uA
+     - 10.073 uA
+     - 9.951 uA
    * - model.error_pct
-     - 0.084%
-     - 0.031%
-     - 0.362%
+     - 0.012%
+     - 0.100%
+     - 0.313%
 
-The model agrees with the transistors within 0.36% at every corner,
-against 1.5% in the row model_agreement.
+The model agrees with the transistors within 0.32% at every corner,
+against 1.5% in the row model_agreement. The model's search has no
+comparator offset and its outputs settle at once, so where 10 uA falls
+very near the boundary between two codes, the model and the transistors
+can end one code apart, 1.46%. At the three corners 10 uA lies well inside
+a code's step.
 
 Long sweeps
 ~~~~~~~~~~~
@@ -781,21 +787,21 @@ comparator's offset of each calibration from the fitted spreads, with seed
    * - tt
      - 200
      - 0
-     - 1.96%
-     - 0.37%
-     - 21 to 22
+     - 2.48%
+     - 0.38%
+     - 21 to 23
    * - slow
      - 200
      - 0
-     - 2.07%
-     - 0.46%
-     - 44 to 46
+     - 1.90%
+     - 0.76%
+     - 29 to 30
    * - fast
      - 200
      - 0
-     - 1.94%
-     - 0.85%
-     - 7 to 8
+     - 2.02%
+     - 0.57%
+     - 13 to 14
 
 Each error is the worst of the six outputs of a calibration against 10 uA.
 Every calibration meets the 4% of the specification. The model draws the
@@ -821,36 +827,36 @@ its code from -40 to 85 C.
    * - tt
      - 3.0 V
      - 22 with round
-     - 10.028 uA
-     - 7.983 uA
-     - 11.798 uA
-     - 3044 ppm/C
+     - 10.023 uA
+     - 10.179 uA
+     - 9.889 uA
+     - 232 ppm/C
    * - slow
      - 2.2 V
-     - 28 with round
-     - 9.967 uA
-     - 7.931 uA
-     - 11.729 uA
-     - 3049 ppm/C
+     - 30 with round
+     - 9.946 uA
+     - 10.073 uA
+     - 9.836 uA
+     - 191 ppm/C
    * - fast
      - 3.6 V
-     - 15 with round
-     - 9.932 uA
-     - 7.906 uA
-     - 11.685 uA
-     - 3044 ppm/C
+     - 12 with round
+     - 9.913 uA
+     - 10.094 uA
+     - 9.756 uA
+     - 273 ppm/C
 
 The code at 27 C differs from the code at each corner's own temperature,
 since the slow corner is fitted at -40 C and the fast corner at 85 C.
 
 .. image:: model_current_temperature.png
 
-The outputs rise with temperature by about 3000 ppm/C, three times the
-1000 ppm/C of the stretch row drift. The beta multiplier's current is
-nearly proportional to absolute temperature, so each 10 C of change after
-calibration moves the outputs by about 3%. If your radio needs the bias
-held within 4% over temperature, start a new calibration whenever the
-temperature has moved by more than a few degrees since the last one.
+The outputs fall with temperature by 191 to 273 ppm/C, against the
+1000 ppm/C of the stretch row drift. The reference's rsil degeneration
+rises with temperature about as fast as the thermal voltage across it, so
+a calibration at 27 C holds the outputs within 2% of it from -40 to 85 C.
+You need no new calibration when the temperature moves, though a new one
+at the working temperature removes the last fraction of a percent.
 
 Curves
 ~~~~~~

@@ -167,6 +167,47 @@ Hidden zero-current state
    M1 is now a plain diode and the NMOS cascode bias comes from a stack of M1
    and M2C. Line sensitivity fell from 0.12 to 0.04 %/V.
 
+Reference current against temperature
+   With the degeneration on rppd, the calibrated outputs rose 3044 ppm/C
+   from -40 to 85 C at tt and 3049 ppm/C at slow, against 1000 ppm/C in the
+   stretch row drift (model bench, CI run of the earlier reference). M1 runs
+   near weak inversion, so the branch current is about n Vt ln 8 over the
+   degeneration's resistance. The thermal voltage rises 3300 ppm/K at 27 C
+   and rppd only 170 ppm/K, so the current followed the thermal voltage.
+   The degeneration is now 32 segments of rsil in series, whose 3100 ppm/K
+   cancels nearly all of the thermal voltage's rise. rsil has 7 ohm/sq
+   against 260, so the same 45 kOhm takes 6390 squares, in one row of
+   101.8 um segments, and the core grew by 86 um in height, to 247 by
+   986 um (``make layout``). A resistor of two materials was not needed,
+   since rsil alone leaves the current falling slowly.
+
+   In local runs of the reference alone (operating points at each corner's
+   process and passives), the branch current at -40, 27 and 85 C is 1.376,
+   1.345 and 1.334 uA at tt, 1.193, 1.171 and 1.163 uA at ss with wcs
+   passives, and 1.625, 1.580 and 1.563 uA at ff with bcs passives, where
+   rppd gave 1.072, 1.346 and 1.581 uA at tt. The model bench on the
+   extracted core (``signoff sim`` of the bench model at the three corners,
+   local run) gives a temperature slope at mid-scale of -232, -188 and
+   -277 ppm/C and a drift of 232, 191 and 273 ppm/C at tt, slow and fast.
+   The untrimmed corners also close in, since the slow corner sits at
+   -40 C and the fast one at 85 C. Mid-scale is 11.538, 10.222 and
+   13.463 uA, where it was 11.543, 8.294 and 15.212 uA, and the search ends
+   on codes 22, 30 and 13 instead of 22, 45 and 7.
+
+A code boundary at tt
+   The first rsil degeneration had segments of 101 um, and its 1% lower
+   resistance raised mid-scale at tt from 11.543 to 11.637 uA. The
+   transistors then ended their search on code 22 at 10.108 uA and the
+   model on code 21 at 9.940 uA, so model.error_pct was 1.66% against
+   1.5% in the row model_agreement (model bench at tt, local run). 10 uA
+   then lay near the boundary between codes 21 and 22, where the search on
+   transistors and the model's search, whose comparator has no offset and
+   whose outputs settle at once, can decide differently, and one code is
+   1.46%. Segments of 101.8 um restore the former branch current, and the
+   same run gives code 22 on both and 0.012%. The row stays sensitive to
+   where 10 uA falls between two codes at each corner, since the model
+   carries no term for the search's own error.
+
 Trim logic
 ----------
 
@@ -1014,18 +1055,11 @@ Agreement with the transistors
         - 0.362%
 
 Drift over temperature, a stretch row
-   After calibration at 27 C the model's outputs rise from about 7.9 uA at
-   -40 C to about 11.7 uA at 85 C, 3044 ppm/C at tt, 3049 ppm/C at slow
-   and 3044 ppm/C at fast (``make sweep-temperature``, model with the
-   parameters of ``make model-fit``), against 1000 ppm/C in the stretch row
-   drift. The beta multiplier sets its current from the thermal voltage
-   across the rppd degeneration, so the current is nearly proportional to
-   absolute temperature, which alone gives 1/300 K, about 3300 ppm/C at
-   27 C. Meeting the stretch row needs a current that falls with
-   temperature added to the reference, such as one set by a base-emitter
-   voltage across a resistor. That is a new reference, with its own
-   start-up and supply rows, and it was not attempted. The stretch row
-   gates nothing and is printed in CI with its figure.
+   With the degeneration on rppd, the model's outputs rose from about
+   7.9 uA at -40 C to about 11.7 uA at 85 C after calibration at 27 C,
+   3044 ppm/C at tt, 3049 ppm/C at slow and 3044 ppm/C at fast, against
+   1000 ppm/C in the stretch row drift. The degeneration is now rsil, and
+   the row is met (see "Reference current against temperature").
 
 Trim logic flow
 ---------------

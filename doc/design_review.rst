@@ -294,8 +294,8 @@ whole-IP benches onto the extracted core, found these cases.
      - After calibration at 27 C the outputs drift by about 3000 ppm/C,
        against 1000 ppm/C in the stretch row drift.
      - medium
-     - *open*: the beta multiplier's current is nearly proportional to
-       absolute temperature, and meeting the row needs a new reference.
+     - The reference's degeneration is rsil, whose rise with temperature
+       cancels the thermal voltage's, and the drift is 191 to 273 ppm/C.
      - the model bench's drift figure in CI and ``make sweep-temperature``.
    * - 24
      - On the extracted core the changeover of sel from 3.6 V to 2.2 V and

@@ -195,7 +195,7 @@ step of the calibration leg switching off.
 | rtl/ | `trim_sar.sv`, the calibration search |
 | benches/ | plain ngspice decks, one a bench, and the harness of the whole-IP benches |
 | measure/ | Python measurements that the benches run after ngspice, the model bench and the logic bench around the model |
-| scripts/ | synthesis of the trim logic, its conversion to kit cells, the DAC netlist writer, the layout's finishing, picture and rule script, the reduction of the extracted core, the long sweeps, the datasheet's pictures and the results table |
+| scripts/ | synthesis of the trim logic, its conversion to kit cells, the DAC netlist writer, the layout's picture and rule script, the reduction of the extracted core, the long sweeps, the datasheet's pictures and the results table |
 | tests/ | pytest tests of the measurements and scripts, the trim logic's Icarus bench, and the planted faults |
 | signoff/ | the sign-off configurations of the IP and of the drawn core, the locked limits and the pending list |
 | model/ | `originbias.va`, the Verilog-A model of the calibrated outputs, and its equations |
@@ -313,7 +313,7 @@ You need these on the machine:
 | OpenVAF | the Verilog-A model |
 | OpenROAD flow scripts with the ihp-sg13g2 platform, named by FLOW_HOME | the trim logic's flow |
 | Magic 8.3 with the kit's set-up | the drawn core and its extraction |
-| KLayout, and a Python with its module named by PYTHON_EXE | the flow's rule check, the layout's finishing, picture and rule script |
+| KLayout, and a Python with its module named by PYTHON_EXE | the flow's rule check, the layout's picture and rule script |
 | Python 3 with numpy, matplotlib and pytest | measurements, pictures and their tests |
 | signoff | the project's sign-off command |
 
