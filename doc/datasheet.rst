@@ -1013,8 +1013,8 @@ deliberate test bug.
      - dac_step_error, dac bench
      - caught, step error 0.425 to 0.459 LSB
    * - reference_missing_via
-     - the via from the lower end of the reference resistor XR2 to its
-       track left out of ``layout/core.tcl``
+     - the via from the lower end of the reference resistor's segment XR23
+       to its track left out of ``layout/core.tcl``
      - midscale, core bench of ``signoff/core.toml``
      - caught, mid-scale 0.195 to 0.216 uA
    * - sel_fall_capture
@@ -1045,10 +1045,10 @@ prints whole.
 * **Well assist bias.** The well assist decides before its own bias is
   established. Its switch beside the lower source is held off by the
   source difference, and its two switches break before they make, so the
-  back-flow rows are met, but three attempts to hold the assist off until
-  its bias is ready broke the well bench's DC sweeps.
-* **Drift, a stretch row.** After calibration at 27 C the outputs drift by
-  about 3000 ppm/C against 1000 ppm/C.
+  back-flow rows are met. Three attempts and a fourth round of seven
+  versions that held the assist off until its bias was ready either raised
+  the back-flow into the lower source or broke the well bench's DC sweeps
+  (design notes).
 * **Flow density rules.** The trim logic's flow runs its rule check without
   the global density rules, which your top level judges.
 * **Figure labels.** signoff's log calls every whole-IP and model figure

@@ -137,6 +137,51 @@ Back-flow into vs2 on the drawn core
       muxramp bench as before (local runs of the ramp, well and muxramp
       benches at the three corners).
 
+Assist held until its bias is ready, a fourth round
+   A fourth round of attempts tried again to keep both assist switches off
+   until the assist's bias is established, and to make each assist switch
+   only once the other's gate is high. Every version was judged by
+   ``signoff sim`` of the well and muxramp benches, or local copies of the
+   well bench, and by a local deck of the multiplexer alone with a 100 kOhm
+   and 10 pF load under the ramp cases (both sources on 10 us ramps, 10 and
+   100 us in both orders, both on 100 us). With the present multiplexer
+   that deck gives at most 0.50 uA into either source at tt, 0.14 uA at
+   slow and 0.29 uA at fast.
+
+   1. A latched ready detector, a copy of a comparator sink pulling a node
+      down against the rising well through 13.5 fF, gating the switches
+      with the decision and the other switch's gate. Ready came at a well
+      of about 1.7 V, and until then the well lagged 0.4 V, so the
+      deselected pass device conducted into vs2, 34.1 uA at tt.
+   2. The same with 6 fF, and the pass devices held off until ready. When
+      the switch made, the well stepped up about 0.36 V and coupled
+      5.71 uA into vs2 at tt, and the well bench's operating points failed
+      at all three corners.
+   3. Weaker assist switches against that step. The well bench read
+      722 mV at tt, since the logic's crowbar current at the decision is
+      more than a weak switch supplies.
+   4. A ready node without the latch, which chattered with the well's step
+      (4.02 uA at tt) and failed the well bench at slow.
+   5. Ready from two mirrors of the bias chain, with no coupling to the
+      well. The well bench found a second DC state with the well 1.4 V
+      below vs2.
+   6. A shared pull-down on the bias node for the make. The well bench's
+      operating points failed at all three corners.
+   7. The interlock of the switches alone, with two diode-connected PMOS
+      holding the well a diode drop below the higher source while both
+      switches are off. The well bench completes (24.6, 61.7 and 47.8 mV,
+      where the present design gives 24.6, 15.2 and 28.0 mV), but the
+      muxramp bench stops at 11.4 us at slow, the ramp deck reaches 2.50 uA
+      at slow, and the well bench's figures move with the order of the
+      netlist's lines, since the well floats in a band at the decision.
+
+   None was kept. Whenever the sources rise together, a wait for the bias
+   leaves the well 0.35 to 0.45 V low on its junctions, and then either the
+   deselected pass device conducts into the lower source or the well's
+   catch-up step couples microamps into it. The present assist acts from a
+   well of about 0.7 V, and only ties the well to a source within a
+   threshold of the other, which keeps the back-flow rows met.
+
 Well sweeps that fell back to a transient operating point
    After the assist change, the well bench at the crossing corner slow_bcs
    (ss, -40 C, bcs passives) reported 268.6 mV. The operating point at the
