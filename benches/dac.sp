@@ -5,6 +5,10 @@
 VSUP supply 0 PWL(0 0 10u {vdd-0.05})
 RSUP supply vdda 10
 
+* Give vdda the multiplexer's 2.7 pF of decoupling. Without it the sweep
+* stopped at ss, -40 C and 3.6 V with a time step too small at vdda.
+CSUP vdda 0 2.7p
+
 * reference and DAC
 .include ../circuits/reference.sp
 .include ../circuits/trim_dac.sp

@@ -1003,6 +1003,16 @@ with the 2 ns cap.
         - fast_low
         - met
 
+DAC bench stopping at slow_high
+   After the degeneration became rsil, the dac bench stopped at slow_high
+   (ss, -40 C, 3.6 V sources, wcs passives) at 218 us, with a time step
+   too small at vdda, at the step from code 47 to 48 (``make crossings``,
+   local run). The bench drove vdda from an ideal source through 10 Ohm
+   with no capacitance of its own. It now carries the multiplexer's 2.7 pF
+   of decoupling on vdda, and the same run completes with every dac row
+   met. At tt, slow and fast the dac rows moved by less than 0.2% of their
+   values (``signoff sim`` of the dac bench, local runs).
+
 Comparator bench stopping at slow_bcs
    The comparator bench stopped at the crossing slow_bcs (ss, -40 C, 2.2 V
    sources, bcs passives) at 15.5 us, a falling clock edge, with a time
