@@ -1010,8 +1010,10 @@ DAC bench stopping at slow_high
    local run). The bench drove vdda from an ideal source through 10 Ohm
    with no capacitance of its own. It now carries the multiplexer's 2.7 pF
    of decoupling on vdda, and the same run completes with every dac row
-   met. At tt, slow and fast the dac rows moved by less than 0.2% of their
-   values (``signoff sim`` of the dac bench, local runs).
+   met. At tt, slow and fast the mid-scale current, the step and the range
+   are unchanged to four digits, and the step error moved by less than 1%
+   of its value (``signoff sim`` of the dac bench, local runs before and
+   after the capacitor).
 
 Comparator bench stopping at slow_bcs
    The comparator bench stopped at the crossing slow_bcs (ss, -40 C, 2.2 V
