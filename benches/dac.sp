@@ -49,16 +49,20 @@ RB5N b5n b5nd 1k
 RROUND round roundd 1k
 RROUNDN roundn roundnd 1k
 
-* fanout master stand-in, lv diode behind an hv cascode, or a 1.05 V source for the headroom case
+* fan-out master, or a 1.05 V source for the headroom case
+* Copy the fan-out's master, its cascode and the cascode's bias from pbias,
+* so that the master's level follows the current and the corner as in the
+* product. A fixed 1.0 V cascode gate starved the master at ss, -40 C and
+* 20 uA, and lifted itrim to 1.9 V.
 .param rmaster=1 rforce=1e12
 VMEAS itrim sense 0
 RMASTER sense master_top {rmaster}
 RFORCE sense forced {rforce}
 VFORCE forced 0 1.05
-XMASTERC master_top cascode_gate master_mid 0 sg13_hv_nmos w=4u l=1u
-XMASTER master_mid master_top 0 0 sg13_lv_nmos w=8u l=4u
-VCASC cascode_bias 0 1.0
-RCASC cascode_bias cascode_gate 10k
+XMASTERC master_top vcasn master_mid 0 sg13_hv_nmos w=40u l=4u
+XMASTER master_mid master_top 0 0 sg13_lv_nmos w=12.6u l=12.6u
+XBIASP vcasn pbias vdda vdda sg13_hv_pmos w=2u l=4u m=3
+XBIASN vcasn vcasn 0 0 sg13_hv_nmos w=1u l=4u
 
 .save i(vmeas)
 

@@ -1015,6 +1015,23 @@ DAC bench stopping at slow_high
    of its value (``signoff sim`` of the dac bench, local runs before and
    after the capacitor).
 
+DAC bench's master starved at slow_bcs
+   With the rsil degeneration the reference no longer loses a fifth of its
+   current at -40 C, so at slow_bcs (ss, -40 C, 2.2 V sources, bcs
+   passives) mid-scale is 14.05 uA and code 63 asks for about 20.5 uA. The
+   next ``make crossings`` run then missed three dac rows there. The top
+   six codes gained 13 to 29 nA a step instead of 205 nA, so
+   trim_range_high read 40.8%, dac_step_error 0.93 LSB and dac_headroom
+   3.7%. A local run of the same deck showed itrim at 1.93 V at code 63.
+   The bench's stand-in for the fan-out's master had its cascode gate held
+   at 1.0 V, which at ss and -40 C left the master's drain at a few tens of
+   mV, so the diode rose until the DAC's cascodes left saturation. The
+   product's master has a wider cascode whose gate follows the bias. The
+   stand-in is now a copy of the fan-out's master, its cascode and the
+   cascode's bias mirror from pbias, and the four crossing corners meet
+   every dac row (``signoff sim`` of the dac bench at the crossing corners,
+   local run, 0.0016 LSB worst step error).
+
 Comparator bench stopping at slow_bcs
    The comparator bench stopped at the crossing slow_bcs (ss, -40 C, 2.2 V
    sources, bcs passives) at 15.5 us, a falling clock edge, with a time
