@@ -830,14 +830,16 @@ wcs passives. The first run found break before make reversed at slow_high
 (mux_bbm_order -0.06 ns), which the delayed make of the gate drivers mended
 (see "Make before break at slow and cold with 3.6 V sources"). The case is
 now the row mux_bbm_order_high at the slow corner with 3.6 V sources. The
-table gives the last local run of ``make crossings``, made after the well
-assist's second inverter changed (see "Back-flow into vs2 on the drawn
-core"). Against the run before that change, only mux_bridge moved, from
-0.92 to 0.893 uA.
-The comparator bench stopped at slow_bcs at 15.5 us, where ngspice named
-vdda, until its step cap went from 10 ns to 2 ns (see "Comparator bench
-stopping at slow_bcs"). The comparator rows in the table come from the run
-with the 2 ns cap.
+comparator bench stopped at slow_bcs at 15.5 us, where ngspice named vdda,
+until its step cap went from 10 ns to 2 ns (see "Comparator bench stopping
+at slow_bcs"). After the degeneration became rsil, the dac bench first
+stopped at slow_high and then missed three rows at slow_bcs, and both were
+mended in the bench (see "DAC bench stopping at slow_high" and "DAC
+bench's master starved at slow_bcs").
+
+The table gives the last local run of ``make crossings``, made with the
+rsil degeneration and the dac bench's copy of the fan-out's master. Every
+row is met at every crossing.
 
    .. list-table::
       :header-rows: 1
@@ -860,7 +862,7 @@ with the 2 ns cap.
       * - startup
         - at most 20 us
         - 13.5 us
-        - slow_high
+        - fast_wcs
         - met
       * - trim_step
         - at most 1.5 %
@@ -870,42 +872,42 @@ with the 2 ns cap.
       * - trim_range_low
         - at least 45 %
         - 46 %
-        - slow_high
+        - fast_wcs
         - met
       * - trim_range_high
         - at least 45 %
         - 46 %
-        - slow_high
+        - fast_wcs
         - met
       * - midscale_low
         - at least 7.6 uA
-        - 8.29 uA
-        - slow_high
+        - 9.92 uA
+        - fast_wcs
         - met
       * - midscale_high
         - at most 16.8 uA
-        - 15.1 uA
-        - fast_low
+        - 14.1 uA
+        - slow_bcs
         - met
       * - dac_step_error
         - at most 0.01 LSB
-        - 4.14e-04 LSB
-        - slow_high
+        - 0.00156 LSB
+        - fast_wcs
         - met
       * - dac_headroom
         - at most 0.1 %
-        - 0.0124 %
-        - slow_high
+        - 0.011 %
+        - fast_wcs
         - met
       * - reference_line
         - at most 1 %/V
-        - 0.063 %/V
+        - 0.0765 %/V
         - fast_wcs
         - met
       * - reference_zero_start
         - at most 20 us
-        - 14.9 us
-        - slow_high
+        - 16.3 us
+        - fast_wcs
         - met
       * - shifter_flip_high_rise
         - at most 50 ns
