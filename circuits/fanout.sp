@@ -11,7 +11,14 @@ XMBN vcasn vcasn vss vss sg13_hv_nmos w=1u l=4u ng=1 m=1
 * 160 um2 for 0.45% output to copy mismatch, W = L for gm/Id near 8
 XMM master itrim vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
 * long for a high output resistance at the copy leg's 2.5 V drain, wide for a saturation voltage near 0.15 V
-XMMC itrim vcasn master vss sg13_hv_nmos w=40u l=4u ng=1 m=1
+XMMC itrim master_cascode master vss sg13_hv_nmos w=40u l=4u ng=1 m=1
+
+* master cascode gate filter
+* Feed the master's cascode from vcasn through 52 kOhm and 1 pF, about 50 ns. When vdda rises 1.4 V,
+* the core's itrim wiring kicks itrim up 0.3 V and the master node up 1.2 V for a few ns. With the
+* gate on vcasn that kick reached every output cascode and pulled the outputs about 7% low for 2 ns.
+XRMC vcasn master_cascode vss rppd w=0.5u l=100u b=0
+XCMC master_cascode vss cap_cmim w=26u l=26u
 
 * gate filter
 * 213 kOhm with about 9.4 pF of cmim and leg gates gives 2 us

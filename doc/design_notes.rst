@@ -708,6 +708,63 @@ A changeover that moves the outputs more on the drawn core
    case (local run), and the reduced extraction that CI now simulates
    gives 9.84% at fast and 11.5% at slow (CI run).
 
+The two parts of the wide changeover
+   A probe deck of the extracted core with the fan-out, the comparator and
+   the system bench's wire loads, with the code held (30 at slow) and sel
+   stepping vdda from 3.6 to 2.2 V and back, tied one node at a time to
+   vdda or to ground through a 1 nF capacitor from just before the step.
+   The system bench's worst excursion in this case was a spike 20 ns after
+   vdda rose again, -10.41% at slow, -9.69% at fast and -9.27% at tt, and
+   apart from the edges the worst was -8.43% at slow about 1.9 us after
+   vdda fell (``signoff sim`` of the system bench, local runs, without
+   mismatch).
+
+   The spike comes through the master of the fan-out. itrim has 229 fF of
+   wiring to vdda in the extraction, so a rising vdda kicks itrim from
+   0.43 to 0.72 V and the master's cascode node from 0.22 to 1.46 V for a
+   few ns. Through the gate of the master's cascode that moved vcasn by
+   38 mV, and vcasn drives every output's cascode. Holding vcasn removed
+   the spike in the probe.
+
+   The slower dip after vdda falls is pbias. It falls 26 mV less than vdda
+   at the step, since about 0.3 pF of its 16 pF goes to nets that stay
+   near ground, and the reference loop restores it in about 2 us, which
+   the 2 us fan-out filter passes as a dip. Holding pbias to vdda cut the
+   dip after 0.2 us from -8.0% to -3.6%. The charge that the dip takes does
+   not depend on the bias capacitors' size, which is why larger bypass
+   capacitors helped so little. Of pbias's share to ground, the extracted
+   58 fF to vss, the 30 fF wire estimate of the top level and the dip of
+   ncasc (coupled to the DAC's top nodes) each carry part, and removing
+   all three in the probe left -5.05% after the step. About -3.5% more
+   comes from the falling edge pulling itrim down through the same 229 fF.
+   Holding the DAC's top nodes changed nothing, so the DAC's internal nodes
+   take no measurable charge at the step.
+
+   Four more attempts, on the fan-out and the reference's nodes, are
+   recorded.
+
+   1. 2 pF from vcasn to ground, dropped: the spike only fell from -10.06%
+      to -6.03% at slow in the probe, since the kick comes through the
+      master cascode's gate.
+   2. The master cascode's gate fed from vcasn through 52 kOhm with 1 pF,
+      about 50 ns, kept (``circuits/fanout.sp``): the spike fell to -2.93%
+      at slow and -2.04% at fast in the probe, and the system bench gives
+      8.48% at slow, 5.99% at fast and 7.28% at tt (local runs). No other
+      row of the system, copy, outreg and settle benches moved by more than
+      0.01 percentage points at the three corners.
+   3. 2 pF on itrim, dropped: 0.55% less at slow, and it would slow the
+      master's pole while the filter is bypassed.
+   4. Capacitance on ncasc, dropped: 20 pF kept the reference from
+      starting by 40 us, as ncasc charges from 0.67 uA, and 2 pF only took
+      the dip from -8.0% to -7.6%.
+
+   What remains needs the core's routing. In the probe, removing itrim's
+   wiring to vdda, the 58 fF of pbias and pcasc to vss and the top level's
+   wire estimates on them, with ncasc held, gave -3.76% after the down step
+   and under 1.7% at both edges. None of these was drawn, and ncasc was
+   held ideally in the probe, so that part is not proven. The row stays on
+   the pending list with the CI figure.
+
 Run time of the system bench on the extracted core
    The first system run at tt on the extracted core took 341 s of wall time
    on one thread, and the run on the final layout 409 s with other work on
