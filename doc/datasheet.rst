@@ -208,9 +208,9 @@ Rows of the specification and of the project
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives each row's worst figure at each corner, beside its limit,
-from the CI run of commit b9ccaa3, ``.ci/run`` on a clean clone with an
-empty HOME. A blank cell is a corner that the row does not ask for. The calibrated row is the worst of eight mismatch samples at each
-corner. The table is written by ``scripts/results_table.py`` from the run's
+from the CI run of commit 75f6360, ``.ci/run`` on a clean clone with an
+empty HOME. A blank cell is a corner that the row does not ask for. The
+calibrated row is the worst of eight mismatch samples at each corner. The table is written by ``scripts/results_table.py`` from the run's
 values.
 
 .. list-table::
@@ -227,37 +227,37 @@ values.
      - system
      - extracted core
      - at most 4 %
-     - 1.76 %
-     - 1.09 %
-     - 1.88 %
+     - 1.26 %
+     - 1.52 %
+     - 1.57 %
    * - function_tt
      - system
      - extracted core
      - at most 4 %
-     - 0.192 %
+     - 0.219 %
      -
      -
    * - function
      - system
      - extracted core
      - at most 4 %
-     - 0.192 %
-     - 0.0592 %
-     - 1.14 %
+     - 0.219 %
+     - 0.829 %
+     - 0.8 %
    * - changeover_tt
      - system
      - extracted core
      - at most 5 %
-     - 0.519 %
+     - 0.556 %
      -
      -
    * - changeover
      - system
      - extracted core
      - at most 5 %
-     - 0.519 %
-     - 3.69 %
-     - 2.74 %
+     - 0.556 %
+     - 3.31 %
+     - 2.92 %
    * - quiescent
      - system
      - extracted core
@@ -269,9 +269,9 @@ values.
      - system
      - extracted core
      - no limit
-     - 16.2 %
-     - 16.5 %
-     - 53.2 %
+     - 16.1 %
+     - 2.93 %
+     - 35.6 %
    * - well
      - well
      - schematic
@@ -285,14 +285,14 @@ values.
      - at most 100 us
      - 53.5 us
      - 53.8 us
-     - 53.8 us
+     - 54.9 us
    * - crossing
      - crossing
      - extracted core
      - at most 5 %
-     - 2.88 %
-     - 3.7 %
-     - 2.17 %
+     - 2.93 %
+     - 3.35 %
+     - 2.41 %
    * - crossing_code
      - crossing
      - extracted core
@@ -304,16 +304,16 @@ values.
      - outreg
      - schematic
      - at most 2 %
-     - 0.0679 %
+     - 0.0678 %
      - 0.0518 %
-     - 0.136 %
+     - 0.135 %
    * - startup
      - startup
      - schematic
      - at most 20 us
      - 10.5 us
-     - 11.8 us
-     - 8.48 us
+     - 10.2 us
+     - 9.47 us
    * - trim_step
      - dac
      - schematic
@@ -339,16 +339,16 @@ values.
      - model
      - model and extracted core
      - at most 1.5 %
-     - 0.0843 %
-     - 0.0307 %
-     - 0.362 %
+     - 0.0145 %
+     - 0.0988 %
+     - 0.314 %
    * - drift
      - model
      - model and extracted core
      - at most 1000 ppm/C (stretch)
-     - 3044 ppm/C
-     - 3049 ppm/C
-     - 3044 ppm/C
+     - 232 ppm/C
+     - 191 ppm/C
+     - 273 ppm/C
    * - logic_bench
      - logic
      - RTL, mapped netlist and model
@@ -388,35 +388,35 @@ values.
      - system_cells
      - extracted core
      - at most 4 %
-     - 0.192 %
+     - 0.22 %
      -
      -
    * - midcode_tt
      - system
      - extracted core
      - at most 4 %
-     - 0.276 %
+     - 0.302 %
      -
      -
    * - search_changeover_tt
      - system
      - extracted core
      - at most 4 %
-     - 0.127 %
+     - 0.148 %
      -
      -
    * - calibrated_nominal
      - system
      - extracted core
      - at most 1.4 %
-     - 0.192 %
-     - 0.0592 %
-     - 1.14 %
+     - 0.219 %
+     - 0.829 %
+     - 0.8 %
    * - search_late_sel_tt
      - system
      - extracted core
      - at most 4 %
-     - 0.127 %
+     - 0.148 %
      -
      -
    * - search_late_sel_restart_tt
@@ -431,85 +431,85 @@ values.
      - extracted core
      - at most 5 %
      -
-     - 11.5 %
-     - 9.84 %
+     - 8.48 %
+     - 5.99 %
    * - crossing_calibrated
      - crossing
      - extracted core
      - at most 4 %
-     - 0.24 %
-     - 0.0857 %
-     - 1.35 %
+     - 0.272 %
+     - 0.935 %
+     - 0.973 %
    * - ramp_calibrated
      - ramp
      - extracted core
      - at most 4 %
-     - 0.192 %
-     - 0.0608 %
-     - 1.14 %
+     - 0.219 %
+     - 0.827 %
+     - 0.801 %
    * - unequal_ramps
      - ramp
      - extracted core
      - at most 4 %
-     - 0.192 %
-     - 0.0608 %
-     - 1.17 %
+     - 0.219 %
+     - 0.827 %
+     - 0.838 %
    * - ramp_backflow
      - ramp
      - extracted core
      - at most 2 uA
      - 1.61 uA
-     - 0.165 uA
+     - 0.164 uA
      - 1.44 uA
    * - unequal_ramps_backflow
      - ramp
      - extracted core
      - at most 2 uA
-     - 0.851 uA
-     - 0.8 uA
-     - 0.564 uA
+     - 0.849 uA
+     - 0.797 uA
+     - 0.565 uA
    * - midscale_low
      - dac
      - schematic
      - at least 7.6 uA
      - 11.5 uA
-     - 8.29 uA
-     - 15.1 uA
+     - 10.2 uA
+     - 13.4 uA
    * - midscale_high
      - dac
      - schematic
      - at most 16.8 uA
      - 11.5 uA
-     - 8.29 uA
-     - 15.1 uA
+     - 10.2 uA
+     - 13.4 uA
    * - dac_step_error
      - dac
      - schematic
      - at most 0.01 LSB
-     - 5.78e-05 LSB
-     - 0.00172 LSB
-     - 2.27e-05 LSB
+     - 5.72e-05 LSB
+     - 0.00046 LSB
+     - 2.91e-05 LSB
    * - dac_headroom
      - dac
      - schematic
      - at most 0.1 %
-     - 0.000227 %
-     - 0.0197 %
-     - 0.00559 %
+     - 0.000202 %
+     - 0.000185 %
+     - 0.00582 %
    * - reference_line
      - startup
      - schematic
      - at most 1 %/V
-     - 0.0373 %/V
-     - 0.0351 %/V
-     - 0.051 %/V
+     - 0.0372 %/V
+     - 0.0337 %/V
+     - 0.0575 %/V
    * - reference_zero_start
      - startup
      - schematic
      - at most 20 us
      - 13.1 us
-     - 14.8 us
-     - 11.6 us
+     - 13.3 us
+     - 12.4 us
    * - shifter_flip_high_rise
      - shifter
      - schematic
@@ -648,15 +648,15 @@ values.
      - schematic
      - at most 0.3 %
      - 0.00647 %
-     - 0.0371 %
-     - 0.0135 %
+     - 0.0311 %
+     - 0.0131 %
    * - search_settling
      - settle
      - schematic
      - at most 0.1 LSB
      - 0.0338 LSB
-     - 0.0327 LSB
-     - 0.0394 LSB
+     - 0.0293 LSB
+     - 0.0399 LSB
 
 Errors before and after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -675,27 +675,28 @@ mismatch samples at each corner (CI run, extracted core).
      - Calibrated, worst with mismatch
      - Codes
    * - tt
-     - 16.2%
-     - 20.2%
-     - 0.19%
-     - 1.76%
-     - 20 to 23
+     - 16.1%
+     - 18.0%
+     - 0.22%
+     - 1.26%
+     - 21 to 23
    * - slow
-     - 16.5%
-     - 18.9%
-     - 0.059%
-     - 1.09%
-     - 42 to 47
+     - 2.9%
+     - 5.0%
+     - 0.83%
+     - 1.52%
+     - 29 to 31
    * - fast
-     - 53.2%
-     - 57.5%
-     - 1.14%
-     - 1.88%
-     - 6 to 8
+     - 35.6%
+     - 37.4%
+     - 0.80%
+     - 1.57%
+     - 13 to 14
 
-Each error is the worst of the six outputs against 10 uA. The fast corner's
-untrimmed current is far above 10 uA because the reference's current rises
-with temperature and the fast devices, and the search then ends near code 7.
+Each error is the worst of the six outputs against 10 uA. The untrimmed
+current lies above 10 uA at every corner, most at the fast corner, whose
+fast devices and bcs resistors raise the reference's current, and the
+search then ends near code 13.
 
 Model
 ~~~~~
@@ -732,13 +733,13 @@ comparator model without offset.
      - 0.001%
      - -0.011%
    * - Output sigma, six samples
-     - 0.27%
-     - 0.35%
-     - 0.21%
+     - 0.25%
+     - 0.32%
+     - 0.19%
    * - Copy sigma, six samples
-     - 0.34%
-     - 0.41%
-     - 0.28%
+     - 0.16%
+     - 0.22%
+     - 0.13%
    * - Code, transistors and model
      - 22 and 22
      - 30 and 30
@@ -752,9 +753,9 @@ comparator model without offset.
      - 10.073 uA
      - 9.951 uA
    * - model.error_pct
-     - 0.012%
-     - 0.100%
-     - 0.313%
+     - 0.015%
+     - 0.099%
+     - 0.314%
 
 The model agrees with the transistors within 0.32% at every corner,
 against 1.5% in the row model_agreement. The model's search has no
@@ -787,27 +788,27 @@ comparator's offset of each calibration from the fitted spreads, with seed
    * - tt
      - 200
      - 0
-     - 2.48%
-     - 0.38%
-     - 21 to 23
+     - 0.99%
+     - 0.28%
+     - 22
    * - slow
      - 200
      - 0
-     - 1.90%
-     - 0.76%
+     - 1.80%
+     - 0.75%
      - 29 to 30
    * - fast
      - 200
      - 0
-     - 2.02%
-     - 0.57%
+     - 1.58%
+     - 0.50%
      - 13 to 14
 
 Each error is the worst of the six outputs of a calibration against 10 uA.
 Every calibration meets the 4% of the specification. The model draws the
 spreads from six mismatch samples of the model bench, so its tails are an
 estimate, and the eight transistor samples of the system bench in the
-table above reach 1.88% at worst.
+table above reach 1.57% at worst.
 
 .. image:: model_mismatch_error.png
 
@@ -950,8 +951,8 @@ The rows of ``signoff/core.toml`` in the CI run, which ends SIGNOFF PASS:
      - extracted core
      - at least 7.6 uA, at most 16.8 uA
      - 11.5 uA
-     - 8.29 uA
-     - 15.1 uA
+     - 10.2 uA
+     - 13.4 uA
    * - lu_b_worst
      - rules
      - drawn core
@@ -980,13 +981,13 @@ The rows of ``signoff/core.toml`` in the CI run, which ends SIGNOFF PASS:
    * - Figure
      - Value
    * - Area
-     - 222,342 um2, 247 by 899 um
+     - 243,665 um2, 247 by 986 um
    * - DRC, kit's KLayout deck
      - no violation, antenna and density rules not run
    * - LVS
-     - 288 devices and 20 ports match
+     - 315 devices and 20 ports match
    * - Extracted wiring capacitance
-     - 8176 fF
+     - 8992 fF
 
 Planted faults
 --------------
@@ -1011,24 +1012,26 @@ deliberate test bug.
      - the first unit of bit 5 1.5 um wide where the others are 1 um, in
        ``circuits/trim_dac.sp``, with the core drawn and extracted again
      - dac_step_error, dac bench
-     - caught, step error 0.425 to 0.459 LSB
+     - caught, step error 0.427 to 0.458 LSB
    * - reference_missing_via
      - the via from the lower end of the reference resistor's segment XR23
        to its track left out of ``layout/core.tcl``
      - midscale, core bench of ``signoff/core.toml``
-     - caught, mid-scale 0.195 to 0.216 uA
+     - caught, mid-scale 0.196 to 1.48 uA
    * - sel_fall_capture
      - the toggle that records falls of sel clocked on the rising edge, in
        ``rtl/trim_sar.sv``
      - logic_bench, logic bench
      - caught, 22 failed checks
 
-The fault dac_unit_width also moves the model's figures. With it, a local
-run of the model bench at tt on the redrawn and extracted core fits a
-mid-scale current of 11.581 uA where the design gives 11.543 uA (CI run),
-and a trim step of 1.469% where the design gives 1.459%. The dac bench on
-the patched schematic then reads a step error of 0.445 LSB against
-0.01 LSB, and a trim step of 2.12% against 1.5%.
+The fault dac_unit_width also moves the model's figures. A local run of
+the model bench at tt on the patched, redrawn and extracted core stopped in
+its mismatch sample 12, with a time step too small at the well's junction
+model 7.6 us into the supply ramp, so the bench printed no figure. Its code
+sweep had completed, and the bench's own fit (``fit_transfer`` in
+``measure/model.py``, applied by hand to that sweep) gives a mid-scale
+current of 11.576 uA where the design gives 11.538 uA, and a trim step of
+1.469% where the design gives 1.459% (CI run).
 
 Open items
 ----------
@@ -1038,10 +1041,11 @@ prints whole.
 
 * **Wide changeover, row changeover_wide.** On the extracted core, moving
   sel from a 3.6 V source to a 2.2 V source and back moves the outputs by
-  about 10% at slow and fast for some microseconds, against the project's
-  5%. The changeover between sources of the specification's rows
-  (changeover) stays within 5% at every corner. Four recorded attempts are
-  in the design notes.
+  8.5% at slow and 6.0% at fast for about 2 us, against the project's 5%.
+  The changeover between sources of the specification's rows (changeover)
+  stays within 5% at every corner. Eight recorded attempts are in the
+  design notes. The rest of the excursion is pbias recovering slowly after
+  the step, and removing it needs changes in the core's routing.
 * **Well assist bias.** The well assist decides before its own bias is
   established. Its switch beside the lower source is held off by the
   source difference, and its two switches break before they make, so the

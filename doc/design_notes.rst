@@ -1132,12 +1132,14 @@ Code sweep tables that later runs overwrote
    name (``sweep.txt``, ``midscale_-40c.txt`` and so on).
 
 Agreement with the transistors
-   The fitted parameters and both calibrations at each corner are below.
-   The model's comparator has no offset and its copy has the fitted gain,
-   so it ends on the code that an ideal search of the fitted line would
-   pick. The transistors end on the same code at every corner, and the
-   worst output differs by at most 0.36%, against 1.5% in the row
-   model_agreement.
+   The fitted parameters and both calibrations at each corner are below,
+   with the rsil degeneration and the filtered gate of the fan-out master's
+   cascode. The model's comparator has no offset and its copy has the
+   fitted gain, so it ends on the code that an ideal search of the fitted
+   line would pick. The transistors end on the same code at every corner,
+   and the worst output differs by at most 0.31%, against 1.5% in the row
+   model_agreement. With the rppd degeneration the same bench gave 0.36% at
+   worst, on codes 22, 45 and 7.
 
    .. list-table::
       :header-rows: 1
@@ -1147,45 +1149,45 @@ Agreement with the transistors
         - slow
         - fast
       * - Mid-scale current, transistors
-        - 11.543 uA
-        - 8.294 uA
-        - 15.212 uA
+        - 11.538 uA
+        - 10.222 uA
+        - 13.463 uA
       * - Trim step
         - 1.459%
         - 1.461%
         - 1.449%
       * - Temperature slope at mid-scale
-        - 3044 ppm/C
-        - 3831 ppm/C
-        - 2588 ppm/C
+        - -232 ppm/C
+        - -188 ppm/C
+        - -277 ppm/C
       * - Copy gain against the outputs
         - -0.005%
-        - 0.006%
-        - -0.010%
+        - 0.001%
+        - -0.011%
       * - Output sigma, six samples
-        - 0.26%
-        - 0.36%
-        - 0.20%
+        - 0.25%
+        - 0.32%
+        - 0.19%
       * - Copy sigma, six samples
-        - 0.29%
-        - 0.40%
-        - 0.23%
+        - 0.16%
+        - 0.22%
+        - 0.13%
       * - Code, transistors and model
         - 22 and 22
-        - 45 and 45
-        - 7 and 7
+        - 30 and 30
+        - 13 and 13
       * - Calibrated current, transistors
-        - 10.019 uA
-        - 9.994 uA
-        - 9.886 uA
+        - 10.022 uA
+        - 10.083 uA
+        - 9.920 uA
       * - Calibrated current, model
-        - 10.028 uA
-        - 9.991 uA
-        - 9.922 uA
+        - 10.023 uA
+        - 10.073 uA
+        - 9.951 uA
       * - model.error_pct
-        - 0.084%
-        - 0.031%
-        - 0.362%
+        - 0.015%
+        - 0.099%
+        - 0.314%
 
 Drift over temperature, a stretch row
    With the degeneration on rppd, the model's outputs rose from about
@@ -1193,6 +1195,16 @@ Drift over temperature, a stretch row
    3044 ppm/C at tt, 3049 ppm/C at slow and 3044 ppm/C at fast, against
    1000 ppm/C in the stretch row drift. The degeneration is now rsil, and
    the row is met (see "Reference current against temperature").
+
+A model run that stopped on a planted fault
+   With the fault dac_unit_width applied to a copy and the core redrawn and
+   extracted, the model bench at tt stopped in its mismatch sample 12, with
+   a time step too small at the n-well junction model of the multiplexer
+   7.6 us into the supply ramp (local run). The design's own runs at the
+   three corners complete, in CI and in ``make model-fit``. The planted
+   fault's row is the dac bench's step error, which caught it, so the stop
+   costs no check. It is recorded because it shows how little it takes to
+   move ngspice onto a failing step during the ramp.
 
 Trim logic flow
 ---------------

@@ -26,15 +26,13 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
 ## Results
 
 The table gives each row's worst figure at each corner, beside its limit,
-from the CI run of commit b9ccaa3 (`.ci/run` on a clean clone with an
-empty HOME). The commits after it change documents, tests, the pending
-list and the name of the extraction script, and move the IP's cells and
-system bench into `scripts/typical.toml`, which `signoff/originbias.toml`
-includes, with the same rows, cells and benches. They change no circuit or
-bench. The whole-IP benches (system, system_cells, ramp
-and crossing) and the model bench simulate the drawn core's extraction
-beside the schematics of the fan-out, the comparator and the logic's
-buffers, and the other benches simulate their blocks' schematics. The trim
+from the CI run of commit 75f6360 (`.ci/run` on a clean clone with an
+empty HOME). The commits after it change documents and the pending list's
+figures, and no circuit or bench. The whole-IP benches (system,
+system_cells, ramp and crossing) and the model bench simulate the drawn
+core's extraction beside the schematics of the fan-out, the comparator
+and the logic's buffers, and the other benches simulate their blocks'
+schematics. The trim
 logic runs as its RTL through d_cosim, except in `system_cells`, where it
 runs as the kit's standard cells. "calibrated" is the worst of eight
 mismatch samples at each corner. A blank cell is a corner that the row does
@@ -45,47 +43,47 @@ long sweeps, the trim logic, the drawn core and the planted faults.
 
 | Row | Bench | Netlist | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| calibrated | system | extracted core | at most 4 % | 1.76 % | 1.09 % | 1.88 % |
-| function_tt | system | extracted core | at most 4 % | 0.192 % |  |  |
-| function | system | extracted core | at most 4 % | 0.192 % | 0.0592 % | 1.14 % |
-| changeover_tt | system | extracted core | at most 5 % | 0.519 % |  |  |
-| changeover | system | extracted core | at most 5 % | 0.519 % | 3.69 % | 2.74 % |
+| calibrated | system | extracted core | at most 4 % | 1.26 % | 1.52 % | 1.57 % |
+| function_tt | system | extracted core | at most 4 % | 0.219 % |  |  |
+| function | system | extracted core | at most 4 % | 0.219 % | 0.829 % | 0.8 % |
+| changeover_tt | system | extracted core | at most 5 % | 0.556 % |  |  |
+| changeover | system | extracted core | at most 5 % | 0.556 % | 3.31 % | 2.92 % |
 | quiescent | system | extracted core | at most 60 uA | 23.6 uA |  |  |
-| uncalibrated | system | extracted core | no limit | 16.2 % | 16.5 % | 53.2 % |
+| uncalibrated | system | extracted core | no limit | 16.1 % | 2.93 % | 35.6 % |
 | well | well | schematic | at most 250 mV | 24.6 mV | 15.2 mV | 28 mV |
-| ramp | ramp | extracted core | at most 100 us | 53.5 us | 53.8 us | 53.8 us |
-| crossing | crossing | extracted core | at most 5 % | 2.88 % | 3.7 % | 2.17 % |
+| ramp | ramp | extracted core | at most 100 us | 53.5 us | 53.8 us | 54.9 us |
+| crossing | crossing | extracted core | at most 5 % | 2.93 % | 3.35 % | 2.41 % |
 | crossing_code | crossing | extracted core | at most 0 | 0 | 0 | 0 |
-| output_regulation | outreg | schematic | at most 2 % | 0.0679 % | 0.0518 % | 0.136 % |
-| startup | startup | schematic | at most 20 us | 10.5 us | 11.8 us | 8.48 us |
+| output_regulation | outreg | schematic | at most 2 % | 0.0678 % | 0.0518 % | 0.135 % |
+| startup | startup | schematic | at most 20 us | 10.5 us | 10.2 us | 9.47 us |
 | trim_step | dac | schematic | at most 1.5 % | 1.46 % | 1.46 % | 1.46 % |
 | trim_range_low | dac | schematic | at least 45 % | 46 % | 46 % | 46 % |
 | trim_range_high | dac | schematic | at least 45 % | 46 % | 46 % | 46 % |
-| model_agreement | model | model and extracted core | at most 1.5 % | 0.0843 % | 0.0307 % | 0.362 % |
-| drift | model | model and extracted core | at most 1000 ppm/C (stretch) | 3044 ppm/C | 3049 ppm/C | 3044 ppm/C |
+| model_agreement | model | model and extracted core | at most 1.5 % | 0.0145 % | 0.0988 % | 0.314 % |
+| drift | model | model and extracted core | at most 1000 ppm/C (stretch) | 232 ppm/C | 191 ppm/C | 273 ppm/C |
 | logic_bench | logic | RTL, mapped netlist and model | at most 0 | 0 |  |  |
 | logic_reset | logic | RTL, mapped netlist and model | at most 0 | 0 |  |  |
 | flow_setup_slack | flow | routed logic | at least 0 ns | 98.6 ns |  |  |
 | flow_hold_slack | flow | routed logic | at least 0 ns | 0.119 ns |  |  |
 | flow_violations | flow | routed logic | at most 0 | 0 |  |  |
-| function_cells_tt | system_cells | extracted core | at most 4 % | 0.192 % |  |  |
-| midcode_tt | system | extracted core | at most 4 % | 0.276 % |  |  |
-| search_changeover_tt | system | extracted core | at most 4 % | 0.127 % |  |  |
-| calibrated_nominal | system | extracted core | at most 1.4 % | 0.192 % | 0.0592 % | 1.14 % |
-| search_late_sel_tt | system | extracted core | at most 4 % | 0.127 % |  |  |
+| function_cells_tt | system_cells | extracted core | at most 4 % | 0.22 % |  |  |
+| midcode_tt | system | extracted core | at most 4 % | 0.302 % |  |  |
+| search_changeover_tt | system | extracted core | at most 4 % | 0.148 % |  |  |
+| calibrated_nominal | system | extracted core | at most 1.4 % | 0.219 % | 0.829 % | 0.8 % |
+| search_late_sel_tt | system | extracted core | at most 4 % | 0.148 % |  |  |
 | search_late_sel_restart_tt | system | extracted core | at least 80 us | 103 us |  |  |
-| changeover_wide | system | extracted core | at most 5 % |  | 11.5 % | 9.84 % |
-| crossing_calibrated | crossing | extracted core | at most 4 % | 0.24 % | 0.0857 % | 1.35 % |
-| ramp_calibrated | ramp | extracted core | at most 4 % | 0.192 % | 0.0608 % | 1.14 % |
-| unequal_ramps | ramp | extracted core | at most 4 % | 0.192 % | 0.0608 % | 1.17 % |
-| ramp_backflow | ramp | extracted core | at most 2 uA | 1.61 uA | 0.165 uA | 1.44 uA |
-| unequal_ramps_backflow | ramp | extracted core | at most 2 uA | 0.851 uA | 0.8 uA | 0.564 uA |
-| midscale_low | dac | schematic | at least 7.6 uA | 11.5 uA | 8.29 uA | 15.1 uA |
-| midscale_high | dac | schematic | at most 16.8 uA | 11.5 uA | 8.29 uA | 15.1 uA |
-| dac_step_error | dac | schematic | at most 0.01 LSB | 5.78e-05 LSB | 0.00172 LSB | 2.27e-05 LSB |
-| dac_headroom | dac | schematic | at most 0.1 % | 0.000227 % | 0.0197 % | 0.00559 % |
-| reference_line | startup | schematic | at most 1 %/V | 0.0373 %/V | 0.0351 %/V | 0.051 %/V |
-| reference_zero_start | startup | schematic | at most 20 us | 13.1 us | 14.8 us | 11.6 us |
+| changeover_wide | system | extracted core | at most 5 % |  | 8.48 % | 5.99 % |
+| crossing_calibrated | crossing | extracted core | at most 4 % | 0.272 % | 0.935 % | 0.973 % |
+| ramp_calibrated | ramp | extracted core | at most 4 % | 0.219 % | 0.827 % | 0.801 % |
+| unequal_ramps | ramp | extracted core | at most 4 % | 0.219 % | 0.827 % | 0.838 % |
+| ramp_backflow | ramp | extracted core | at most 2 uA | 1.61 uA | 0.164 uA | 1.44 uA |
+| unequal_ramps_backflow | ramp | extracted core | at most 2 uA | 0.849 uA | 0.797 uA | 0.565 uA |
+| midscale_low | dac | schematic | at least 7.6 uA | 11.5 uA | 10.2 uA | 13.4 uA |
+| midscale_high | dac | schematic | at most 16.8 uA | 11.5 uA | 10.2 uA | 13.4 uA |
+| dac_step_error | dac | schematic | at most 0.01 LSB | 5.72e-05 LSB | 0.00046 LSB | 2.91e-05 LSB |
+| dac_headroom | dac | schematic | at most 0.1 % | 0.000202 % | 0.000185 % | 0.00582 % |
+| reference_line | startup | schematic | at most 1 %/V | 0.0372 %/V | 0.0337 %/V | 0.0575 %/V |
+| reference_zero_start | startup | schematic | at most 20 us | 13.1 us | 13.3 us | 12.4 us |
 | shifter_flip_high_rise | shifter | schematic | at most 50 ns |  | 1.68 ns |  |
 | shifter_flip_high_fall | shifter | schematic | at most 50 ns |  | 0.699 ns |  |
 | shifter_rise | shifter | schematic | at most 50 ns | 1.66 ns | 2.43 ns | 1.36 ns |
@@ -105,18 +103,18 @@ long sweeps, the trim logic, the drawn core and the planted faults.
 | comparator_decision | comparator | schematic | at most 200 ns | 1.83 ns | 2.45 ns | 1.53 ns |
 | comparator_correct | comparator | schematic | at least 1 | 1 | 1 | 1 |
 | comparator_kickback | comparator | schematic | at most 0.9 mV | 0.37 mV | 0.259 mV | 0.518 mV |
-| copy_tracking | copy | schematic | at most 0.3 % | 0.00647 % | 0.0371 % | 0.0135 % |
-| search_settling | settle | schematic | at most 0.1 LSB | 0.0338 LSB | 0.0327 LSB | 0.0394 LSB |
+| copy_tracking | copy | schematic | at most 0.3 % | 0.00647 % | 0.0311 % | 0.0131 % |
+| search_settling | settle | schematic | at most 0.1 LSB | 0.0338 LSB | 0.0293 LSB | 0.0399 LSB |
 
 The IP's configuration ends SIGNOFF OPEN. Every row is met except
 changeover_wide, a row of the project's own, which is on the pending list
-with its figure, and the stretch row drift, which gates nothing and is
-missed at 3049 ppm/C against 1000 ppm/C. The drawn core's configuration
-ends SIGNOFF PASS, with these rows.
+with its figure. The stretch row drift is met at 273 ppm/C at worst
+against 1000 ppm/C. The drawn core's configuration ends SIGNOFF PASS,
+with these rows.
 
 | Row | Bench | Netlist | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| midscale | midscale | extracted core | at least 7.6 uA, at most 16.8 uA | 11.5 uA | 8.29 uA | 15.1 uA |
+| midscale | midscale | extracted core | at least 7.6 uA, at most 16.8 uA | 11.5 uA | 10.2 uA | 13.4 uA |
 | lu_b_worst | rules | drawn core | at most 20 um | 11 um | 11 um | 11 um |
 | lu_b_violations | rules | drawn core | at most 0 | 0 | 0 | 0 |
 | wide_space_violations | rules | drawn core | at most 0 | 0 | 0 | 0 |
@@ -126,9 +124,9 @@ and sel_fall_capture were each caught by their rows in the same run.
 
 | Corner | Untrimmed, worst with mismatch | Calibrated, worst with mismatch |
 |---|---|---|
-| tt | 20.2% | 1.76% |
-| slow | 18.9% | 1.09% |
-| fast | 57.5% | 1.88% |
+| tt | 18.0% | 1.26% |
+| slow | 5.00% | 1.52% |
+| fast | 37.4% | 1.57% |
 
 The untrimmed and calibrated errors are the worst output of the nominal run
 and the eight mismatch samples at each corner (CI run, extracted core).
@@ -350,9 +348,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list in
 
 The test command of the project is `make test`. CI runs it through `.ci/run`.
 
-The CI run of commit b9ccaa3 (`.ci/run` on a clean clone with an empty
-HOME, on this machine's eight cores with nothing else running) took 1523 s
-of wall time and 183 CPU minutes (181.0 user and 1.7 system), within the
-aims of 30 minutes and 200 CPU minutes. A typical system run, `signoff sim
-scripts/typical.toml system --corner tt --samples 0` on the same clone,
-took 116.6 CPU s on one thread against its budget of 150 s.
+The CI run of commit 75f6360 (`.ci/run` on a clean clone with an empty
+HOME, on this machine's eight cores with nothing else running) took 1464 s
+of wall time and 179 CPU minutes (177.5 user and 1.6 system), within the
+aims of 30 minutes and 200 CPU minutes. A typical system run, `make
+typical` on the same clone, which runs `signoff sim scripts/typical.toml
+system --corner tt --samples 0`, took 121 CPU s (119.6 user and 1.3
+system) on one thread against its budget of 150 s.
