@@ -27,8 +27,8 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
 
 The table gives each row's worst figure at each corner, beside its limit,
 from the CI run of commit 75f6360 (`.ci/run` on a clean clone with an
-empty HOME). The commits after it change documents and the pending list's
-figures, and no circuit or bench. The whole-IP benches (system,
+empty HOME). The commits after it change documents, their pictures and
+the pending list's figures, and no circuit or bench. The whole-IP benches (system,
 system_cells, ramp and crossing) and the model bench simulate the drawn
 core's extraction beside the schematics of the fan-out, the comparator
 and the logic's buffers, and the other benches simulate their blocks'
