@@ -49,20 +49,31 @@ RB5N b5n b5nd 1k
 RROUND round roundd 1k
 RROUNDN roundn roundnd 1k
 
-* fan-out master, or a 1.05 V source for the headroom case
-* Copy the fan-out's master, its cascode and the cascode's bias from pbias,
-* so that the master's level follows the current and the corner as in the
-* product. A fixed 1.0 V cascode gate starved the master at ss, -40 C and
-* 20 uA, and lifted itrim to 1.9 V.
+* fan-out, or a 1.05 V source for the headroom case
+* Load the DAC with the fan-out itself, so that its master's level follows
+* the current and the corner as in the product. A stand-in with its cascode
+* gate held at 1.0 V starved the master at ss, -40 C and 20 uA, and lifted
+* itrim to 1.9 V.
 .param rmaster=1 rforce=1e12
 VMEAS itrim sense 0
-RMASTER sense master_top {rmaster}
+RMASTER sense master {rmaster}
 RFORCE sense forced {rforce}
 VFORCE forced 0 1.05
-XMASTERC master_top vcasn master_mid 0 sg13_hv_nmos w=40u l=4u
-XMASTER master_mid master_top 0 0 sg13_lv_nmos w=12.6u l=12.6u
-XBIASP vcasn pbias vdda vdda sg13_hv_pmos w=2u l=4u m=3
-XBIASN vcasn vcasn 0 0 sg13_hv_nmos w=1u l=4u
+Xfanout vdda master pbias pcasc cal_en cal_enn iout0 iout1 iout2 iout3 iout4 iout5 ical 0 fanout
+
+* not calibrating, cal_en at 0 V and cal_enn at vdda
+Rcal_en cal_en 0 1k
+Rcal_enn cal_enn vdda 1k
+
+* outputs held at 0.75 V, ical into the external 60 kOhm
+Vpin pin 0 0.75
+Rpin0 pin iout0 100
+Rpin1 pin iout1 100
+Rpin2 pin iout2 100
+Rpin3 pin iout3 100
+Rpin4 pin iout4 100
+Rpin5 pin iout5 100
+Rical ical 0 60k
 
 .save i(vmeas)
 
