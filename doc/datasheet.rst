@@ -36,7 +36,8 @@ so that no pass device's drain junction ever opens into its well.
 
 A cascoded beta multiplier on an rsil resistor sets the bias. The resistor's
 rise with temperature cancels that of the thermal voltage across it, so the
-bias moves by only about 250 ppm/C. A trim DAC of
+calibrated outputs move by 191 to 273 ppm/C (model bench, CI run, see
+"Long sweeps"). A trim DAC of
 37 fixed units, six binary bits and a half-unit round cell mirrors it into
 the fan-out, whose master feeds six cascoded NMOS sinks and, while
 calibrating, a seventh leg whose PMOS copy drives ical. The trim logic,
@@ -761,8 +762,8 @@ The model agrees with the transistors within 0.32% at every corner,
 against 1.5% in the row model_agreement. The model's search has no
 comparator offset and its outputs settle at once, so where 10 uA falls
 very near the boundary between two codes, the model and the transistors
-can end one code apart, 1.46%. At the three corners 10 uA lies well inside
-a code's step.
+can end one code apart, 1.46%. In the CI run both end on the same code at
+each of the three corners.
 
 Long sweeps
 ~~~~~~~~~~~
@@ -1041,9 +1042,10 @@ prints whole.
 
 * **Wide changeover, row changeover_wide.** On the extracted core, moving
   sel from a 3.6 V source to a 2.2 V source and back moves the outputs by
-  8.5% at slow and 6.0% at fast for about 2 us, against the project's 5%.
+  8.5% at slow and 6.0% at fast for about 2 us (system bench, CI run,
+  extracted core), against the project's 5%.
   The changeover between sources of the specification's rows (changeover)
-  stays within 5% at every corner. Eight recorded attempts are in the
+  stays within 5% at every corner. Nine recorded attempts are in the
   design notes. The rest of the excursion is pbias recovering slowly after
   the step, and removing it needs changes in the core's routing.
 * **Well assist bias.** The well assist decides before its own bias is

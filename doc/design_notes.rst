@@ -624,6 +624,15 @@ Lone via landings below the minimum metal area
    each landing to 0.15 um2 and runs every track and trunk a wire's width
    past its last via.
 
+Metal2 landings of the rsil segments
+   The first drawing of the rsil degeneration failed DRC with 64 M2.d
+   errors, one at each end of the 32 segments (``signoff run
+   signoff/core.toml --only drawn``, local run). The 1 um wide rppd heads
+   had carried enough Metal2 of their own, and the 0.5 um rsil heads do
+   not. The script now stretches the Metal2 landing of each resistor
+   terminal away from the body, as it does for the other lone landings, and
+   the same run passes DRC and LVS.
+
 vdda shorted to pcasc
    The Metal4 landing of a bias capacitor's top-plate tab reached into the
    lowest track of the channel above, the vdda track. A capacitor row now
@@ -740,8 +749,8 @@ The two parts of the wide changeover
    Holding the DAC's top nodes changed nothing, so the DAC's internal nodes
    take no measurable charge at the step.
 
-   Four more attempts, on the fan-out and the reference's nodes, are
-   recorded.
+   Four more attempts on the fan-out and the reference's nodes, and one
+   on the core's routing, are recorded.
 
    1. 2 pF from vcasn to ground, dropped: the spike only fell from -10.06%
       to -6.03% at slow in the probe, since the kick comes through the
@@ -757,6 +766,15 @@ The two parts of the wide changeover
    4. Capacitance on ncasc, dropped: 20 pF kept the reference from
       starting by 40 us, as ncasc charges from 0.67 uA, and 2 pF only took
       the dip from -8.0% to -7.6%.
+
+   A ninth attempt moved itrim's track to the bottom of every channel,
+   away from vdda, in the core's layout. itrim's wiring to vdda fell from
+   229 to 55 fF, but bit 5's cascode node (122 fF) and the reference's
+   ngate (91 fF) took its place beside vdda, and the system bench gave
+   8.72% at slow and 6.49% at fast, with the calibrated error at fast up
+   from 0.80 to 1.14% (local runs without mismatch). It was dropped. A
+   routing fix has to keep every sensitive node off vdda, with a quiet
+   track such as vss between them, not move one net.
 
    What remains needs the core's routing. In the probe, removing itrim's
    wiring to vdda, the 58 fF of pbias and pcasc to vss and the top level's
@@ -895,8 +913,10 @@ mended in the bench (see "DAC bench stopping at slow_high" and "DAC
 bench's master starved at slow_bcs").
 
 The table gives the last local run of ``make crossings``, made with the
-rsil degeneration and the dac bench's copy of the fan-out's master. Every
-row is met at every crossing.
+rsil degeneration before the gate of the fan-out master's cascode was
+filtered (a change of no DC effect, not run again here), and for the dac rows the local run of the dac bench at
+the four crossings after it was loaded with the fan-out itself. Every row
+is met at every crossing.
 
    .. list-table::
       :header-rows: 1
@@ -948,13 +968,13 @@ row is met at every crossing.
         - met
       * - dac_step_error
         - at most 0.01 LSB
-        - 0.00156 LSB
+        - 0.00163 LSB
         - fast_wcs
         - met
       * - dac_headroom
         - at most 0.1 %
-        - 0.011 %
-        - fast_wcs
+        - 0.0353 %
+        - slow_high
         - met
       * - reference_line
         - at most 1 %/V
@@ -1086,10 +1106,10 @@ DAC bench's master starved at slow_bcs
    at 1.0 V, which at ss and -40 C left the master's drain at a few tens of
    mV, so the diode rose until the DAC's cascodes left saturation. The
    product's master has a wider cascode whose gate follows the bias. The
-   stand-in is now a copy of the fan-out's master, its cascode and the
-   cascode's bias mirror from pbias, and the four crossing corners meet
-   every dac row (``signoff sim`` of the dac bench at the crossing corners,
-   local run, 0.0016 LSB worst step error).
+   bench now loads the DAC with the fan-out itself, its outputs held at
+   0.75 V, and the four crossing corners meet every dac row (``signoff
+   sim`` of the dac bench at the crossing corners, local run, 0.0016 LSB
+   worst step error and 0.035% worst headroom).
 
 Comparator bench stopping at slow_bcs
    The comparator bench stopped at the crossing slow_bcs (ss, -40 C, 2.2 V
