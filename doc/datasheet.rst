@@ -209,7 +209,7 @@ Rows of the specification and of the project
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives each row's worst figure at each corner, beside its limit,
-from the CI run of commit 75f6360, ``.ci/run`` on a clean clone with an
+from the CI run of commit 705785a, ``.ci/run`` on a clean clone with an
 empty HOME. A blank cell is a corner that the row does not ask for. The
 calibrated row is the worst of eight mismatch samples at each corner. The table is written by ``scripts/results_table.py`` from the run's
 values.
@@ -487,16 +487,16 @@ values.
      - dac
      - schematic
      - at most 0.01 LSB
-     - 5.72e-05 LSB
-     - 0.00046 LSB
+     - 6.74e-05 LSB
+     - 0.000459 LSB
      - 2.91e-05 LSB
    * - dac_headroom
      - dac
      - schematic
      - at most 0.1 %
-     - 0.000202 %
-     - 0.000185 %
-     - 0.00582 %
+     - 0.0255 %
+     - 0.0162 %
+     - 0.00581 %
    * - reference_line
      - startup
      - schematic

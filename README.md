@@ -26,7 +26,7 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
 ## Results
 
 The table gives each row's worst figure at each corner, beside its limit,
-from the CI run of commit 75f6360 (`.ci/run` on a clean clone with an
+from the CI run of commit 705785a (`.ci/run` on a clean clone with an
 empty HOME). The commits after it change documents, their pictures and
 the pending list's figures, and no circuit or bench. The whole-IP benches (system,
 system_cells, ramp and crossing) and the model bench simulate the drawn
@@ -80,8 +80,8 @@ long sweeps, the trim logic, the drawn core and the planted faults.
 | unequal_ramps_backflow | ramp | extracted core | at most 2 uA | 0.849 uA | 0.797 uA | 0.565 uA |
 | midscale_low | dac | schematic | at least 7.6 uA | 11.5 uA | 10.2 uA | 13.4 uA |
 | midscale_high | dac | schematic | at most 16.8 uA | 11.5 uA | 10.2 uA | 13.4 uA |
-| dac_step_error | dac | schematic | at most 0.01 LSB | 5.72e-05 LSB | 0.00046 LSB | 2.91e-05 LSB |
-| dac_headroom | dac | schematic | at most 0.1 % | 0.000202 % | 0.000185 % | 0.00582 % |
+| dac_step_error | dac | schematic | at most 0.01 LSB | 6.74e-05 LSB | 0.000459 LSB | 2.91e-05 LSB |
+| dac_headroom | dac | schematic | at most 0.1 % | 0.0255 % | 0.0162 % | 0.00581 % |
 | reference_line | startup | schematic | at most 1 %/V | 0.0372 %/V | 0.0337 %/V | 0.0575 %/V |
 | reference_zero_start | startup | schematic | at most 20 us | 13.1 us | 13.3 us | 12.4 us |
 | shifter_flip_high_rise | shifter | schematic | at most 50 ns |  | 1.68 ns |  |
@@ -348,10 +348,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list in
 
 The test command of the project is `make test`. CI runs it through `.ci/run`.
 
-The CI run of commit 75f6360 (`.ci/run` on a clean clone with an empty
-HOME, on this machine's eight cores with nothing else running) took 1464 s
-of wall time and 179 CPU minutes (177.5 user and 1.6 system), within the
+The CI run of commit 705785a (`.ci/run` on a clean clone with an empty
+HOME, on this machine's eight cores with nothing else running) took 1377 s
+of wall time and 168 CPU minutes (166.2 user and 1.5 system), within the
 aims of 30 minutes and 200 CPU minutes. A typical system run, `make
 typical` on the same clone, which runs `signoff sim scripts/typical.toml
-system --corner tt --samples 0`, took 121 CPU s (119.6 user and 1.3
+system --corner tt --samples 0`, took 125 CPU s (124.1 user and 1.2
 system) on one thread against its budget of 150 s.
