@@ -182,6 +182,61 @@ Assist held until its bias is ready, a fourth round
    well of about 0.7 V, and only ties the well to a source within a
    threshold of the other, which keeps the back-flow rows met.
 
+Assist held until its bias is ready, a fifth round
+   A fifth round measured why each hold-off has failed. It used a local
+   deck of the multiplexer alone, with 100 kOhm and 10 pF on vdda, vddl
+   rising over 5 us and sel on the higher source, in four cases: both
+   sources on 10 us ramps, both on 100 us ramps, and 10 against 100 us in
+   both orders. With the present design the deck gives at most 0.44 uA
+   into either source at tt, 0.14 uA at slow and 0.25 uA at fast. With
+   both sources on 10 us ramps at tt, the assist ties the well to a source
+   more than 40 mV below the other while the well is between 1.16 and
+   1.53 V.
+
+   1. Ideal gates. Behavioural sources held both assist switches off until
+      the well passed 1.4 V. vddl turned the selected pass device on while
+      the well still lagged 0.4 V, and the deselected pass device then
+      conducted from vdda into the lower source. With both sources on
+      10 us ramps that gave 7.7 uA at tt, 12.0 uA at slow and 16.3 uA at
+      fast, and with the gate at 0.9 V it gave 6.1, 12.0 and 4.9 uA. Eight
+      of the 24 runs stopped early at the behavioural sources' steps. Of
+      the six runs quoted here only the slow one at 1.4 V stopped, at
+      9.0 us, after its peak at 6.0 us. A hold-off of the assist must also
+      hold the pass devices off until the well has caught up.
+   2. The comparator's own limit. With its hysteresis removed, the well
+      held at the higher source and the sources 2% apart on 100 us ramps,
+      the comparator named the higher source from a source level of 1.14
+      to 1.28 V at tt, 1.48 to 1.57 V at slow and 0.82 to 0.96 V at fast.
+      With the bias chain replaced by a constant 5 nA, it did so from 0.50
+      to 0.59 V at tt and 0.65 to 0.72 V at slow, and with 1 nA from 0.65
+      to 0.77 V at slow. The chain's current, which grows with the square
+      of the well voltage, sets where the assist can decide.
+   3. No assist. With both assist switches held off for good, the muxramp
+      bench at fast gave 3.96 uA into the load with vddl absent (mux_off,
+      at most 0.1 uA) and 2.43 uA into vs2 while both sources rose
+      (mux_bridge, at most 2 uA). The assist is needed while vddl is
+      absent, so its bias cannot come from vddl alone.
+   4. A second bias branch from vddl, four lv NMOS of 0.15 by 100 um into
+      the mirror master. With it, the assist no longer tied the well to a
+      source more than 40 mV below the other in any run, over the part
+      that ran,
+      except at the end of the 100 us ramp where vs1 overtakes vs2, and
+      there the present design does the same. That crossing is the
+      hysteresis and the comparator's delay at 0.03 V/us. But the slow
+      run with both sources on 10 us ramps stopped at 9.3 us on the well's
+      junction, and at slow with vs2 first the decision flipped to vs1 for
+      about 50 ns at 5.4 us, with vs1 at 0.12 V, and 0.91 uA flowed into
+      vs1. Not kept.
+
+   By these runs a fix needs three parts together. The first is a bias for
+   the assist that is established from about 0.8 V of well without vddl,
+   which takes a supply-independent nanoampere reference with its own
+   start-up in place of the chain. The second is a ready signal from that
+   bias that holds the assist switches off until then and makes them
+   slowly, so that the well's catch-up couples little into the lower
+   source. The third holds the pass devices off until the well has caught
+   up. None of the three was built.
+
 Well sweeps that fell back to a transient operating point
    After the assist change, the well bench at the crossing corner slow_bcs
    (ss, -40 C, bcs passives) reported 268.6 mV. The operating point at the
