@@ -219,14 +219,27 @@ Assist held until its bias is ready, a fifth round
    4. A second bias branch from vddl, four lv NMOS of 0.15 by 100 um into
       the mirror master. With it, the assist no longer tied the well to a
       source more than 40 mV below the other in any run, over the part
-      that ran,
-      except at the end of the 100 us ramp where vs1 overtakes vs2, and
-      there the present design does the same. That crossing is the
+      that ran, except at the end of the 100 us ramp where vs1 overtakes
+      vs2, and there the present design does the same. That crossing is the
       hysteresis and the comparator's delay at 0.03 V/us. But the slow
       run with both sources on 10 us ramps stopped at 9.3 us on the well's
       junction, and at slow with vs2 first the decision flipped to vs1 for
       about 50 ns at 5.4 us, with vs1 at 0.12 V, and 0.91 uA flowed into
       vs1. Not kept.
+   5. The three parts with ideal sources. A behavioural 5 nA bias that
+      turns on between 0.6 and 0.8 V of well replaced the chain, and a
+      behavioural ready signal at 1.0 V of well gated both assist buffers
+      and, through a slow inverter, the vddl detector's output. Holding the
+      pass devices off kept vdda low, so the selected pass device charged
+      vdda's 10 pF by 0.8 to 1.2 V in nanoseconds when it turned on,
+      and the current into the higher source after that step reached
+      6.0 uA at tt and 6.6 uA at fast (both sources on 100 us ramps) and
+      5.0 uA at slow (vs1 first). At fast with both sources on 10 us ramps
+      the assist also kept a decision for vs2 that it had taken before
+      ready, from 3.8 to 5.7 us, and 2.3 uA flowed into vs2 when it
+      changed. The pass devices therefore also need a slow turn-on after a
+      hold, and the comparator a reset of its hysteresis until ready.
+      Not kept.
 
    By these runs a fix needs three parts together. The first is a bias for
    the assist that is established from about 0.8 V of well without vddl,
@@ -235,7 +248,8 @@ Assist held until its bias is ready, a fifth round
    bias that holds the assist switches off until then and makes them
    slowly, so that the well's catch-up couples little into the lower
    source. The third holds the pass devices off until the well has caught
-   up. None of the three was built.
+   up and then turns them on slowly. None of the three was built in
+   transistors.
 
 Well sweeps that fell back to a transient operating point
    After the assist change, the well bench at the crossing corner slow_bcs
