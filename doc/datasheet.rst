@@ -1057,7 +1057,9 @@ prints whole.
   A fifth round of runs shows that a hold-off needs a nanoampere bias for
   the assist that does not depend on the supply, a ready signal from it,
   and the pass devices held off until the well has caught up and then
-  turned on slowly (design notes).
+  turned on slowly. A sixth round built these parts and met the back-flow
+  rows in transients, but the well bench's DC operating points then failed
+  (design notes).
 * **Flow density rules.** The trim logic's flow runs its rule check without
   the global density rules, which your top level judges.
 * **Figure labels.** signoff's log calls every whole-IP and model figure

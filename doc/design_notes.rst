@@ -248,8 +248,55 @@ Assist held until its bias is ready, a fifth round
    bias that holds the assist switches off until then and makes them
    slowly, so that the well's catch-up couples little into the lower
    source. The third holds the pass devices off until the well has caught
-   up and then turns them on slowly. None of the three was built in
-   transistors.
+   up and then turns them on slowly. The sixth round below built them.
+
+Assist held until its bias is ready, a sixth round
+   The sixth round built the three parts in transistors and ran them in
+   the same local deck, at the three corners.
+
+   * A nanoampere reference on the well beside the chain, a weak-inversion
+     pair of 1 to 4 with a long NMOS in triode as its resistor and a PMOS
+     mirror, about 4 nA into the assist's mirror master at tt. Its
+     start-up is a node that a small capacitor lifts with the well and
+     that the loop pulls low once it runs, and an inverter of that node is
+     the ready signal. In a deck of its own the reference reached half its
+     current from a well of 0.56 to 0.95 V, and ready rose at 0.74 to
+     1.36 V.
+   * The assist's buffers as NAND gates with ready, each switch gate with
+     0.6 pF and a weak pull-down so that the switches make slowly.
+   * The vddl detector's output held until a slow inverter of ready has
+     fallen, and a PMOS from the well to vdda while ready and vddl are
+     present and the pass devices are still held, so that vdda stands near
+     the well when they turn on.
+   * The hysteresis held off until the same delayed signal, and the
+     comparator's input PMOS in wells tied to their own sources, so that
+     the lagging well no longer skews the decision at ready.
+
+   In the ramp cases this gave at most 0.79 uA into either source at tt,
+   0.40 uA at slow and 0.65 uA at fast. The assist never tied the well to a
+   source more than 40 mV below the other during power-up, and every row of
+   the muxramp bench was met at the three corners (``signoff sim``, local
+   runs). But the well bench's dc operating points failed at tt and slow.
+   In several sweeps after the first, gmin stepping, source stepping and
+   the transient operating point all failed. With an ideal ready that
+   depends on the well alone in place of the transistor one, the circuit
+   completed the well bench (30.7 mV at tt). Five ways to a robust
+   operating point were tried in local runs of the bench at tt: ready from
+   the loop's own currents, ready from the mirror master's node, the loop
+   started from the chain and from vddl in place of the capacitor, node
+   sets for the logic, and a reset before each sweep. Each still failed in
+   one or more sweeps, and which sweeps failed changed with small changes
+   of size. A sixth way, a ready from the well's voltage alone (a PMOS
+   diode on top of the chain and an NMOS whose gate sits on that diode's
+   node), completed the well bench at tt (42.6 mV, local ``signoff sim``),
+   met every row of the muxramp bench at the three corners and kept the
+   ramp cases that completed at 0.68 uA or less, but its operating points
+   still failed at slow and fast, and one slow ramp case stopped at 7.7 us
+   on the well's junction. With the reference's start-up removed the slow
+   sweeps still failed, so the reference's own loop makes the operating
+   points fragile. Not kept. A fix needs a bias that is established from a
+   low well voltage without a self-biased loop, or a loop whose operating
+   point the dc solver finds at every corner.
 
 Well sweeps that fell back to a transient operating point
    After the assist change, the well bench at the crossing corner slow_bcs
