@@ -293,10 +293,18 @@ Assist held until its bias is ready, a sixth round
    ramp cases that completed at 0.68 uA or less, but its operating points
    still failed at slow and fast, and one slow ramp case stopped at 7.7 us
    on the well's junction. With the reference's start-up removed the slow
-   sweeps still failed, so the reference's own loop makes the operating
-   points fragile. Not kept. A fix needs a bias that is established from a
-   low well voltage without a self-biased loop, or a loop whose operating
-   point the dc solver finds at every corner.
+   sweeps still failed. A seventh version without the reference, its bias
+   from the chain and from four lv NMOS of 0.15 by 100 um on vddl, failed
+   at tt and slow as well and completed at fast (51.2 mV), with the ramp
+   cases at 0.71 uA or less where they completed (two of the twelve
+   stopped) and the muxramp rows met. It would also have left the assist
+   without an established bias while vddl is absent. In a shortened
+   sequence of the well bench's sweeps, removing capacitors that play no
+   part in dc changed which sweeps failed, and more gmin steps, more source
+   steps or more Newton iterations made it worse. The added logic as a
+   whole, not one device, leaves the operating point ill-conditioned. Not
+   kept. A fix needs a hold-off whose dc solution ngspice finds from the
+   end of the previous sweep at every corner, and none was found.
 
 Well sweeps that fell back to a transient operating point
    After the assist change, the well bench at the crossing corner slow_bcs
