@@ -1054,12 +1054,10 @@ prints whole.
   back-flow rows are met. Three attempts and a fourth round of seven
   versions that held the assist off until its bias was ready either raised
   the back-flow into the lower source or broke the well bench's DC sweeps.
-  A fifth round of runs shows that a hold-off needs a nanoampere bias for
-  the assist that does not depend on the supply, a ready signal from it,
-  and the pass devices held off until the well has caught up and then
-  turned on slowly. A sixth round built these parts and met the back-flow
-  rows in transients, but the well bench's DC operating points then failed
-  (design notes).
+  Two further rounds built a hold-off with a nanoampere reference, a ready
+  signal and held pass devices. It kept the back-flow of the multiplexer
+  alone below 0.8 uA in transients, but the well bench's DC operating
+  points then failed (design notes).
 * **Flow density rules.** The trim logic's flow runs its rule check without
   the global density rules, which your top level judges.
 * **Figure labels.** signoff's log calls every whole-IP and model figure

@@ -280,31 +280,33 @@ Assist held until its bias is ready, a sixth round
    In several sweeps after the first, gmin stepping, source stepping and
    the transient operating point all failed. With an ideal ready that
    depends on the well alone in place of the transistor one, the circuit
-   completed the well bench (30.7 mV at tt). Five ways to a robust
-   operating point were tried in local runs of the bench at tt: ready from
-   the loop's own currents, ready from the mirror master's node, the loop
-   started from the chain and from vddl in place of the capacitor, node
-   sets for the logic, and a reset before each sweep. Each still failed in
-   one or more sweeps, and which sweeps failed changed with small changes
-   of size. A sixth way, a ready from the well's voltage alone (a PMOS
-   diode on top of the chain and an NMOS whose gate sits on that diode's
-   node), completed the well bench at tt (42.6 mV, local ``signoff sim``),
-   met every row of the muxramp bench at the three corners and kept the
-   ramp cases that completed at 0.68 uA or less, but its operating points
-   still failed at slow and fast, and one slow ramp case stopped at 7.7 us
-   on the well's junction. With the reference's start-up removed the slow
-   sweeps still failed. A seventh version without the reference, its bias
-   from the chain and from four lv NMOS of 0.15 by 100 um on vddl, failed
-   at tt and slow as well and completed at fast (51.2 mV), with the ramp
-   cases at 0.71 uA or less where they completed (two of the twelve
-   stopped) and the muxramp rows met. It would also have left the assist
-   without an established bias while vddl is absent. In a shortened
-   sequence of the well bench's sweeps, removing capacitors that play no
-   part in dc changed which sweeps failed, and more gmin steps, more source
-   steps or more Newton iterations made it worse. The added logic as a
-   whole, not one device, leaves the operating point ill-conditioned. Not
-   kept. A fix needs a hold-off whose dc solution ngspice finds from the
-   end of the previous sweep at every corner, and none was found.
+   completed the well bench (30.7 mV at tt).
+
+   Five ways to a robust operating point were tried in local runs of the
+   bench at tt: ready from the loop's own currents, ready from the mirror
+   master's node, the loop started from the chain and from vddl in place of
+   the capacitor, node sets for the logic, and a reset before each sweep.
+   Each still failed in one or more sweeps, and which sweeps failed changed
+   with small changes of size. A sixth way, a ready from the well's voltage
+   alone (a PMOS diode on top of the chain and an NMOS whose gate sits on
+   that diode's node), completed the well bench at tt (42.6 mV, local
+   ``signoff sim``), met every row of the muxramp bench at the three
+   corners and kept the ramp cases that completed at 0.68 uA or less, but
+   its operating points still failed at slow and fast, and one slow ramp
+   case stopped at 7.7 us on the well's junction. With the reference's
+   start-up removed the slow sweeps still failed. A seventh version without
+   the reference, its bias from the chain and from four lv NMOS of 0.15 by
+   100 um on vddl, failed at tt and slow as well and completed at fast
+   (51.2 mV), with the ramp cases at 0.71 uA or less where they completed
+   (two of the twelve stopped) and the muxramp rows met. It would also have
+   left the assist without an established bias while vddl is absent. In a
+   shortened sequence of the well bench's sweeps, removing capacitors that
+   play no part in dc changed which sweeps failed, and more gmin steps,
+   more source steps or more Newton iterations made it worse. The added
+   logic as a whole, not one device, leaves the operating point
+   ill-conditioned. Not kept. A fix needs a hold-off whose dc solution
+   ngspice finds from the end of the previous sweep at every corner, and
+   none was found.
 
 Well sweeps that fell back to a transient operating point
    After the assist change, the well bench at the crossing corner slow_bcs
