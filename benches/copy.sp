@@ -54,8 +54,9 @@ Rcal_enn cal_enn 0 1k
 Ccal_en cal_en 0 20f
 Ccal_enn cal_enn 0 5f
 
-* fan-out and the preamp on ical
-Xfanout vdda itrim pbias pcasc cal_en cal_enn iout0 iout1 iout2 iout3 iout4 iout5 ical 0 fanout
+* fan-out tracking, and the preamp on ical
+Rtrack track vdda 1k
+Xfanout vdda itrim pbias pcasc cal_en cal_enn track iout0 iout1 iout2 iout3 iout4 iout5 ical 0 fanout
 Xpreamp vdda vref ical outp outn pbias pcasc cal_en cal_enn 0 preamp
 Coutp outp 0 20f
 Coutn outn 0 20f

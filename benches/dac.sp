@@ -59,7 +59,8 @@ VMEAS itrim sense 0
 RMASTER sense master {rmaster}
 RFORCE sense forced {rforce}
 VFORCE forced 0 1.05
-Xfanout vdda master pbias pcasc cal_en cal_enn iout0 iout1 iout2 iout3 iout4 iout5 ical 0 fanout
+Rtrack track vdda 1k
+Xfanout vdda master pbias pcasc cal_en cal_enn track iout0 iout1 iout2 iout3 iout4 iout5 ical 0 fanout
 
 * not calibrating, cal_en at 0 V and cal_enn at vdda
 Rcal_en cal_en 0 1k

@@ -16,7 +16,8 @@ Rcal_en cal_en_source cal_en 1k
 Xdrawn vs1 vs2 vddl 0 sel code0 code1 code2 code3 code4 code5 round cal_en
 + vdda vwell pbias pcasc itrim cal_high cal_highn core
 Xdrawn_well vs1 vs2 vdda vwell 0 supply_mux_well
-Xfanout vdda itrim pbias pcasc cal_high cal_highn iout0 iout1 iout2 iout3 iout4 iout5 ical 0 fanout
+Rtrack track vdda 1k
+Xfanout vdda itrim pbias pcasc cal_high cal_highn track iout0 iout1 iout2 iout3 iout4 iout5 ical 0 fanout
 
 * code pins through 1 kOhm as from the trim logic's buffers
 Rcode0 code0_source code0 1k

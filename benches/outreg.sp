@@ -43,7 +43,9 @@ Rpin5 pin5 iout5 100
 Rical ical 0 60k
 Cical ical 0 5p
 
-XDUT vdda itrim pbias pcasc cal_en cal_enn iout0 iout1 iout2 iout3 iout4 iout5 ical 0 fanout
+* fan-out tracking
+Rtrack track vdda 1k
+XDUT vdda itrim pbias pcasc cal_en cal_enn track iout0 iout1 iout2 iout3 iout4 iout5 ical 0 fanout
 
 .save i(Vpin0) i(Vpin1) i(Vpin2) i(Vpin3) i(Vpin4) i(Vpin5) v(itrim) v(ical)
 

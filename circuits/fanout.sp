@@ -1,5 +1,5 @@
-* cascoded fan-out mirror
-.subckt fanout vdda itrim pbias pcasc cal_en cal_enn iout0 iout1 iout2 iout3 iout4 iout5 ical vss
+* cascoded fan-out mirror with a held gate
+.subckt fanout vdda itrim pbias pcasc cal_en cal_enn track iout0 iout1 iout2 iout3 iout4 iout5 ical vss
 
 * cascode gate bias
 * Mirror about 3 uA from pbias without a cascode, because a pcasc cascode leaves no headroom above vcasn at 2.15 V.
@@ -8,8 +8,13 @@ XMBP vcasn pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 m=3
 XMBN vcasn vcasn vss vss sg13_hv_nmos w=1u l=4u ng=1 m=1
 
 * master diode
-* 160 um2 for 0.45% output to copy mismatch, W = L for gm/Id near 8
-XMM master itrim vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+* Thick oxide, because a thin-oxide gate leaks about 3.5 pA/um2 at ff and 85 C into the held gate.
+* The copy path's mismatch, one sigma of dI/I = gm/Id * sqrt(2) * A / sqrt(W L) a mirror pair:
+* hv NMOS pair 30 x 12 um, 7.0 mV um / 19.0 um = 0.37 mV a device, gm/Id 6.3, 6.9 and 5.8 at 10 uA
+* (tt, slow, fast): 0.33%, 0.36%, 0.30%. PMOS copy pair 36 x 9 um, 4.5 mV um / 18 um = 0.25 mV,
+* gm/Id 4.5, 5.0 and 4.1: 0.16%, 0.18%, 0.14%. Together 0.37%, 0.40% and 0.33%, within 0.45%.
+* W = 2.5 L keeps itrim at 0.99 V at the slow corner's 12 uA, below the DAC's 1.05 V.
+XMM master itrim vss vss sg13_hv_nmos w=30u l=12u ng=1 m=1
 * long for a high output resistance at the copy leg's 2.5 V drain, wide for a saturation voltage near 0.15 V
 XMMC itrim master_cascode master vss sg13_hv_nmos w=40u l=4u ng=1 m=1
 
@@ -20,15 +25,30 @@ XMMC itrim master_cascode master vss sg13_hv_nmos w=40u l=4u ng=1 m=1
 XRMC vcasn master_cascode vss rppd w=0.5u l=100u b=0
 XCMC master_cascode vss cap_cmim w=26u l=26u
 
+* hold switch
+* Open while track is low, so that the legs' gate floats on its capacitance through a changeover,
+* bypass closed or not. 1 um wide, about 5 kOhm at the slow corner, which leaves the master pole
+* at 165 to 190 ns while calibrating. Its pedestal is 0.07 to 0.08% with the bypass open and up to
+* 0.27% with it closed, where the gate's 9 pF takes a larger share of the channel charge.
+XHOLD itrim holdgate held vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* hold switch driver
+XTI1P trackb track vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XTI1N trackb track vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+XTI2P holddrive trackb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XTI2N holddrive trackb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+* Slow the switch's gate to about 8 ns with 130 kOhm and 54 fF, so that most of its channel charge
+* returns to itrim. The level shifter's edge straight on the gate doubled the pedestal at the fast
+* corner. Keep the driver off vcasn, because a pull-down current taken from vcasn kicked the
+* outputs 15% low for a nanosecond.
+XRH holddrive holdgate vss rppd w=0.5u l=250u b=0
+XCH holdgate vss cap_cmim w=6u l=6u
+
 * gate filter
-* 213 kOhm with about 9.4 pF of cmim and leg gates gives 2 us
-XRF itrim gate vss rppd w=0.5u l=410u b=0
-* 1 pF beside 8.4 pF of leg gates, so the master pole stays below 200 ns while bypassed
-* one square of rppd in series, 0.3 ns beside the 200 ns pole
-XRCF gate gatecap vss rppd w=2u l=2u b=0
-XCF gatecap vss cap_cmim w=26u l=26u
-* bypass while calibrating
-XMSW itrim bypass gate vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+* 213 kOhm with about 8.5 pF of leg gates gives 1.7 to 2.0 us
+XRF held gate vss rppd w=0.5u l=410u b=0
+* bypass while calibrating, 2 um wide for the master pole
+XMSW held bypass gate vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 
 * bypass gate
 * Close the bypass at once but open it slowly after calibration. The seventh leg's drain falls
@@ -39,26 +59,33 @@ XBD1 bypass cal_enn bypassmid vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * A ten times longer copy of the cascode bias diode lets the gate fall at 0.4 to 0.9 V/us,
 * so the bypass opens 3 to 6 us after cal_en falls. A faster fall injects more of the
 * switch's charge, and at the fast corner 0.9 us left the outputs 0.12% lower.
-XBD2 bypassmid vcasn vss vss sg13_hv_nmos w=1u l=40u ng=1 m=1
+XBD2 bypasslow bypassbias vss vss sg13_hv_nmos w=1u l=40u ng=1 m=1
+* Take that device's gate from vcasn through 260 kOhm, so that the freeze switch's kick
+* reaches vcasn and the output cascodes over about 50 ns rather than at once.
+XRBB vcasn bypassbias vss rppd w=0.5u l=500u b=0
+* Freeze the bypass gate while the hold is engaged. A bypass that opened inside a hold left
+* its channel charge on the floating gate, 1.0% at the slow corner, and 0.5% when frozen.
+XBDH bypassmid track bypasslow vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * 0.38 pF sets that fall
 XCB bypass vss cap_cmim w=16u l=16u
 
 * output legs
-XML0 leg0 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+* the master's size, for the mismatch figures above
+XML0 leg0 gate vss vss sg13_hv_nmos w=30u l=12u ng=1 m=1
 XMC0 iout0 vcasn leg0 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
-XML1 leg1 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XML1 leg1 gate vss vss sg13_hv_nmos w=30u l=12u ng=1 m=1
 XMC1 iout1 vcasn leg1 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
-XML2 leg2 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XML2 leg2 gate vss vss sg13_hv_nmos w=30u l=12u ng=1 m=1
 XMC2 iout2 vcasn leg2 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
-XML3 leg3 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XML3 leg3 gate vss vss sg13_hv_nmos w=30u l=12u ng=1 m=1
 XMC3 iout3 vcasn leg3 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
-XML4 leg4 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XML4 leg4 gate vss vss sg13_hv_nmos w=30u l=12u ng=1 m=1
 XMC4 iout4 vcasn leg4 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
-XML5 leg5 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XML5 leg5 gate vss vss sg13_hv_nmos w=30u l=12u ng=1 m=1
 XMC5 iout5 vcasn leg5 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
 
 * calibration leg
-XML6 leg6 gate vss vss sg13_lv_nmos w=12.6u l=12.6u ng=1 m=1
+XML6 leg6 gate vss vss sg13_hv_nmos w=30u l=12u ng=1 m=1
 XMC6 copy vcasn leg6 vss sg13_hv_nmos w=40u l=4u ng=1 m=1
 * Hold the cascode's drain at the output level with a second cascode, because the PMOS diode
 * above it sits near vdda and the first cascode alone leaves 0.2% of ratio error.
@@ -90,6 +117,8 @@ XPU diode cal_en vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 * wire loads
 XCP1 itrim vss cparasitic c=20f
 XCP2 gate vss cparasitic c=30f
+XCP7 held vss cparasitic c=5f
+XCP8 track vss cparasitic c=5f
 XCP3 vcasn vss cparasitic c=10f
 XCP4 diode vss cparasitic c=10f
 XCP5 replica vss cparasitic c=5f
