@@ -19,6 +19,9 @@ PLAN_CYCLES = 60
 # Read the outputs this long before and after done
 SETTLED = 0.2e-6
 
+# round and cal_en move this many cycles before done, after the last decision
+FINISHING_CYCLES = 2
+
 # Judge the search only after its start has passed the synchroniser
 SYNCHRONISED_CYCLES = 4
 
@@ -163,7 +166,7 @@ def judge_search(run, search, done, search_cycles):
         problems.append(f"done {cycles} cycles after start where the reference search takes {search_cycles}")
 
     # Sample the outputs during the search
-    window = (run.time > search.origin + SYNCHRONISED_CYCLES * run.period) & (run.time < done - SETTLED)
+    window = (run.time > search.origin + SYNCHRONISED_CYCLES * run.period) & (run.time < done - FINISHING_CYCLES * run.period - SETTLED)
     if not window.any():
         problems.append(f"done at {done * 1e6:.3f} us, less than {SYNCHRONISED_CYCLES} cycles after the search began")
     else:

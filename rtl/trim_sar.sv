@@ -30,6 +30,11 @@ module trim_sar (
     localparam logic [4:0] DECIDE_1 = 5'd13;
     localparam logic [4:0] DECIDE_0 = 5'd15;
 
+    // End the calibration one cycle after the last decision
+    // Switching the copy leg off kicks the outputs for about 0.2 us, so round and
+    // cal_en move two cycles before done, while the fan-out's bypass still holds them.
+    localparam logic [4:0] FINISH_CAL = DECIDE_0 + 5'd1;
+
     // Raise done once the sel synchroniser has flushed after the last decision
     localparam logic [4:0] FINISH = DECIDE_0 + 5'd3;
 
@@ -148,11 +153,15 @@ module trim_sar (
                         end
                     end
 
+                    // Add half an LSB and switch the calibration off
+                    if (count == FINISH_CAL) begin
+                        round <= 1'b1;
+                        cal_en <= 1'b0;
+                    end
+
                     // Finish once no sel move can still be in the synchronisers
                     if (count == FINISH) begin
                         state <= HOLD;
-                        round <= 1'b1;
-                        cal_en <= 1'b0;
                         done <= 1'b1;
                     end
                 end
