@@ -47,14 +47,21 @@ XMB3N high2n gate2 vss vss sg13_hv_nmos w=0.3u l=4u ng=1 m=1 $ weak, puts the th
 XMB4P late2 high2n vwell vwell sg13_hv_pmos w=0.3u l=4u ng=1 m=1 $ weak, a slow rise delays the make
 XMB4N late2 high2n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 $ strong, a fast fall releases the pull-down at once
 
-* vddl detector, a latch that vddl sets and power-up clears
-XMG1 goodn vddl vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 $ wins against XMG2 with 1.08 V of gate drive
-XMG2 goodn good vwell vwell sg13_hv_pmos w=0.3u l=4u ng=1 m=1 $ narrow and long, weak against XMG1
-XMG3 good goodn vwell vwell sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1 $ small inverter, drives four gates
-XMG4 good goodn vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1 $ small inverter, drives four gates
+* vddl detector, a level detector
+* The pull-up chain has its gates on vddl, so it is fully on while vddl is
+* absent, at any well voltage, and the pull-down wins against it while vddl
+* is present. Both pass devices stay off from a well of about 0.25 V.
+XMG1A goodn vddl sink1 vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ two in series leak about 0.3 pA at 85 C without vddl
+XMG1B sink1 vddl vss vss sg13_hv_nmos w=0.3u l=2u ng=1 m=1 $ two in series leak about 0.3 pA at 85 C without vddl
+XMG2A goodn vddl pull1 vwell sg13_hv_pmos w=0.3u l=50u ng=1 m=1 $ 200 um of chain, at most 92 nA with vddl at 1.08 V and the well at 3.6 V
+XMG2B pull1 vddl pull2 vwell sg13_hv_pmos w=0.3u l=50u ng=1 m=1 $ 200 um of chain, at most 92 nA with vddl at 1.08 V and the well at 3.6 V
+XMG2C pull2 vddl pull3 vwell sg13_hv_pmos w=0.3u l=50u ng=1 m=1 $ 200 um of chain, at most 92 nA with vddl at 1.08 V and the well at 3.6 V
+XMG2D pull3 vddl vwell vwell sg13_hv_pmos w=0.3u l=50u ng=1 m=1 $ 200 um of chain, at most 92 nA with vddl at 1.08 V and the well at 3.6 V
+XMG3 good goodn vwell vwell sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1 $ weak, puts the threshold low
+XMG4 good goodn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 $ strong, good falls once goodn is a threshold up
 
-* Couple goodn to vwell and good to vss so that the latch wakes up
-* cleared when the sources rise before vddl.
+* Couple goodn to vwell and good to vss so that the detector starts
+* without vddl when the sources rise faster than the chain pulls up.
 XCG1 vwell goodn cap_cmim w=6u l=6u $ 54 fF, several times the gate load of goodn
 XCG2 good vss cap_cmim w=6u l=6u $ 54 fF, several times the coupling of good to vwell
 

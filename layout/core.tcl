@@ -892,12 +892,13 @@ row [of Xreference.XCC]
 
 # Code shifters
 # Each kind of transistor has its own row: the inverters on vddl, the
-# pull-downs and the cross-coupled loads on vdda.
+# pull-downs with the keepers, and the cross-coupled loads on vdda.
 set shifters {Xshift0 Xshift1 Xshift2 Xshift3 Xshift4 Xshift5 Xshift6 Xshift7}
 foreach half {{0 1 2 3} {4 5 6 7}} {
     set list {}
     foreach index $half {
-        lappend list {*}[of Xshift$index.XMI1N Xshift$index.XMI2N Xshift$index.XMN1 Xshift$index.XMN2]
+        lappend list {*}[of Xshift$index.XMI1N Xshift$index.XMI2N Xshift$index.XMN1 Xshift$index.XMN2 \
+            Xshift$index.XMK1 Xshift$index.XMK2]
     }
     row $list
 }
@@ -914,14 +915,17 @@ row $loads
 # Its PMOS rows share one well on vwell, at the top, away from the matched
 # arrays, and a ring of substrate ties surrounds its rows.
 set mux_first [llength $rows]
-row [of Xmux.XMI1N Xmux.XMI2N Xmux.XM1 Xmux.XM2 Xmux.XMG1 Xmux.XMG4 Xmux.XMAB9 Xmux.XMAC3 Xmux.XMAC4 Xmux.XMAI1N Xmux.XMAI2N]
+row [of Xmux.XMI1N Xmux.XMI2N Xmux.XM1 Xmux.XM2 Xmux.XMG1A Xmux.XMG1B Xmux.XMG4 Xmux.XMAB9 Xmux.XMAC3 Xmux.XMAC4 \
+    Xmux.XMAI1N Xmux.XMAI2N]
 row [of Xmux.XMD1NA Xmux.XMD1NB Xmux.XMD1NC Xmux.XMD2NA Xmux.XMD2NB Xmux.XMD2NC \
     Xmux.XMB1N Xmux.XMB2N Xmux.XMB3N Xmux.XMB4N]
 row [of Xmux.XMAB1 Xmux.XMAB2 Xmux.XMAB3]
 row [of Xmux.XMAB4 Xmux.XMAB5 Xmux.XMAB6]
 row [of Xmux.XMAB7 Xmux.XMAB8]
 row [of Xmux.XMI1P Xmux.XMI2P]
-row [of Xmux.XMD1PA Xmux.XMD1PB Xmux.XMD1PC Xmux.XMD2PA Xmux.XMD2PB Xmux.XMD2PC Xmux.XM3 Xmux.XM4 Xmux.XMG2 Xmux.XMG3 \
+row [of Xmux.XMG2A Xmux.XMG2B]
+row [of Xmux.XMG2C Xmux.XMG2D]
+row [of Xmux.XMD1PA Xmux.XMD1PB Xmux.XMD1PC Xmux.XMD2PA Xmux.XMD2PB Xmux.XMD2PC Xmux.XM3 Xmux.XM4 Xmux.XMG3 \
     Xmux.XMB1P Xmux.XMB2P]
 row [of Xmux.XM5 Xmux.XM6 Xmux.XMAS1 Xmux.XMAS2 Xmux.XMAC1 Xmux.XMAC2 Xmux.XMAH1 Xmux.XMAH2 Xmux.XMAI1P Xmux.XMAI2P \
     Xmux.XMAO1 Xmux.XMAO2 Xmux.XMB3P Xmux.XMB4P]
