@@ -217,7 +217,7 @@ plots:
 	$(PYTHON) scripts/plot_mismatch.py $(SWEEPS)/mismatch_seed$(MISMATCH_SEED)_runs$(MISMATCH_RUNS) \
 		--out doc/model_mismatch_error.png
 	$(PYTHON) scripts/plot_dac_transfer.py $(PARAMETERS)/spec/model/tt --out doc/dac_transfer.png
-	$(PYTHON) scripts/plot_changeover.py $(PLOT_RUNS)/spec/system/tt --out doc/changeover.png
+	$(PYTHON) scripts/plot_changeover.py $(PLOT_RUNS)/spec/system/tt_vdd_3.6_vs2_final_2.2 --out doc/changeover.png
 	$(PYTHON) scripts/plot_crossing.py $(PLOT_RUNS)/spec/crossing/tt_sel_0_vcross_2.9 --out doc/crossing.png
 	$(PYTHON) scripts/plot_well.py $(WELL_RUNS)/spec/well_curve/tt --out doc/well.png
 

@@ -3,7 +3,10 @@
 .param sel=0
 .param tramp=10u
 .param tstart={tramp * 2.2 / vcross}
-.param tsweep={tstart + 62u}
+.param tdone={6.5u + ceil((tstart - 6.5u) / 1u) * 1u + 53u}
+
+* Start the sweep once the outputs have settled after done
+.param tsweep={tdone + 11u}
 .param tstop={tsweep + 30u}
 .param clock_cycles={ceil((tstart + 58u) / 1u)}
 .param sel_first={sel}

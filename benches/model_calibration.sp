@@ -6,7 +6,7 @@
 .param vs2_final=2.9
 .param tramp=10u
 .param tstart={tramp * 2.2 / max(vdd, vs2_final)}
-.param tstop={tstart + 62u}
+.param tstop={tstart + 68u}
 .param clock_cycles={ceil(tstop / 1u)}
 .param offset_v=0
 

@@ -14,7 +14,7 @@
 
 * start when the higher source passes 2.2 V
 .param tstart={order == 2 ? tramp2 * 2.2 / vs2_final : tramp1 * 2.2 / vdd}
-.param tstop={max(tstart + 70u, max(tramp1, tramp2) + 10u)}
+.param tstop={max(tstart + 67u, max(tramp1, tramp2) + 10u)}
 .param clock_cycles={ceil((tstart + 58u) / 1u)}
 .param tsel={tstop}
 .param tback={tstop + 1u}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .system import NOMINAL, calibrated, code_at, done_time
+from .system import NOMINAL, calibrated, code_at, done_time, final_window
 from .waves import MeasureError, column, print_figures, read_table, window_mean
 
 ROOT = Path.cwd()
@@ -237,16 +237,19 @@ def calibration_result(path):
     done = done_time(table)
     if done is None:
         raise MeasureError(f"{path}: done never rises")
-    currents, window = calibrated(table, done)
-    return code_at(table, window[1]), np.array(currents)
+    window = final_window(table, done)
+    if window is None:
+        raise MeasureError(f"{path}: the run ends before the outputs settle after done")
+    return code_at(table, window[1]), np.array(calibrated(table, *window))
 
 
 def transistor_calibration(corner, folder):
-    """Calibrate the whole IP on transistors, as the system bench does without the changeover."""
+    """Calibrate the whole IP on transistors on vs1, as the model's calibration does, without the changeover."""
     deck = flatten(ROOT / "benches/system.sp", {"$ROOT": str(ROOT)})
     deck = deck.replace(".end\n", "\n")
+    deck = replace_parameter(deck, "sel_first", "0")
     deck = replace_parameter(deck, "sel_last", "0")
-    deck = replace_parameter(deck, "tstop", "{tstart + 64u}")
+    deck = replace_parameter(deck, "tstop", "{tstart + 68u}")
     deck = replace_parameter(deck, "clock_cycles", "{ceil(tstop / 1u)}")
     header = corner["header"].read_text()
     stdcell = Path(os.environ.get("PDK_ROOT", "")) / STDCELL

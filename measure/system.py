@@ -1,8 +1,9 @@
 """Whole-IP figures
 
 Reads the waveform table of the system, crossing or ramp bench and prints
-their figures. Every figure is taken from the outputs' currents around the
-instant that done rises.
+their figures. The calibrated outputs are read once they have settled after
+done, in the run's last 2 us for the system and ramp benches and just before
+the sweep for the crossing bench.
 """
 
 import argparse
@@ -18,9 +19,14 @@ NOMINAL = 10e-6
 OUTPUTS = 6
 EXTERNAL_OHMS = 60e3
 
-# Take the calibrated value once the fan-out filter has settled after done
-CALIBRATED_FROM = 5e-6
-CALIBRATED_TO = 7e-6
+# Read the calibrated value only once the fan-out's bypass has opened, 3 to
+# 6 us after done, and its filter has settled for two time constants
+SETTLED_AFTER_DONE = 10e-6
+WINDOW = 2e-6
+
+# Read the crossing bench's calibrated value just before its sweep
+CROSSING_FROM = 9e-6
+CROSSING_TO = 11e-6
 
 # Read the uncalibrated current late in the settling wait, at mid-scale
 UNCALIBRATED_FROM = 28e-6
@@ -60,17 +66,41 @@ def code_moves(table, start):
     return int(np.count_nonzero(np.diff(kept)))
 
 
-def calibrated(table, done):
-    """Return each output's calibrated current and the window it was read in."""
+def calibrated(table, start, stop):
+    """Return each output's mean current over [start, stop]."""
     time = column(table, "time")
-    start, stop = done + CALIBRATED_FROM, done + CALIBRATED_TO
-    return [window_mean(time, current, start, stop) for current in output_currents(table)], (start, stop)
+    return [window_mean(time, current, start, stop) for current in output_currents(table)]
 
 
-def worst_excursion_pct(table, references, start):
-    """Return the largest |I - reference| / reference of any output after start, in %."""
+def final_window(table, done):
+    """Return the run's last 2 us, or None when it begins before the outputs settle after done."""
+    end = float(column(table, "time")[-1])
+    if done is None or end - WINDOW < done + SETTLED_AFTER_DONE:
+        return None
+    return end - WINDOW, end
+
+
+def sel_edges(table, after):
+    """Return the instants at which sel crosses half of vddl after a given time, in order."""
     time = column(table, "time")
-    kept = time >= start
+    sel = column(table, "v(sel)")
+    level = logic_high(table)
+    edges = []
+    instant = after
+    while True:
+        rising = first_crossing(time, sel, level, rising=True, after=instant)
+        falling = first_crossing(time, sel, level, rising=False, after=instant)
+        found = [edge for edge in (rising, falling) if edge is not None and edge > instant]
+        if not found:
+            return edges
+        instant = min(found)
+        edges.append(instant)
+
+
+def worst_excursion_pct(table, references, start, stop=None):
+    """Return the largest |I - reference| / reference of any output over [start, stop], in %."""
+    time = column(table, "time")
+    kept = (time >= start) & (time <= (time[-1] if stop is None else stop))
     worst = 0.0
     for current, reference in zip(output_currents(table), references):
         worst = max(worst, float(np.max(np.abs(current[kept] - reference))) / reference * 100)
@@ -85,7 +115,9 @@ def system_figures(table):
     """Figures of the system bench: calibration, changeover, quiescent current."""
     time = column(table, "time")
     done = done_time(table)
-    figures = dict.fromkeys(["cal_err_pct", "target_err_pct", "changeover_pct", "iq_ua", "uncal_err_pct", "code", "done_us", "search_us"])
+    names = ["cal_err_pct", "target_err_pct", "changeover_pct", "early_changeover_pct", "return_changeover_pct",
+             "done_step_pct", "sel_after_done_us", "iq_ua", "uncal_err_pct", "code", "done_us", "search_us"]
+    figures = dict.fromkeys(names)
 
     # Read the uncalibrated current from the start pin onwards
     start = first_crossing(time, column(table, "v(start)"), logic_high(table))
@@ -93,21 +125,32 @@ def system_figures(table):
         uncalibrated = [window_mean(time, current, start + UNCALIBRATED_FROM, start + UNCALIBRATED_TO) for current in output_currents(table)]
         figures["uncal_err_pct"] = worst_error_pct(uncalibrated, NOMINAL)
 
-    if done is None or done + CALIBRATED_TO > time[-1]:
+    window = final_window(table, done)
+    if window is None:
         return figures
 
-    currents, window = calibrated(table, done)
+    currents = calibrated(table, *window)
     target = window_mean(time, column(table, "v(vref_source)"), *window) / EXTERNAL_OHMS
     supplies = sum(column(table, name) for name in ("i(vvs1)", "i(vvs2)", "i(vvddl)"))
 
     figures["cal_err_pct"] = worst_error_pct(currents, NOMINAL)
     figures["target_err_pct"] = worst_error_pct(currents, target)
-    figures["changeover_pct"] = worst_excursion_pct(table, currents, window[0])
     figures["iq_ua"] = -window_mean(time, supplies, *window) * 1e6
     figures["code"] = code_at(table, window[1])
     figures["done_us"] = done * 1e6
     if start is not None:
         figures["search_us"] = (done - start) * 1e6
+
+    # Judge the changeover from the first move of sel after done, and split it at the return
+    edges = sel_edges(table, done)
+    if edges:
+        figures["changeover_pct"] = worst_excursion_pct(table, currents, edges[0])
+        figures["done_step_pct"] = worst_excursion_pct(table, currents, done, edges[0])
+        figures["sel_after_done_us"] = (edges[0] - done) * 1e6
+        stop = edges[1] if len(edges) > 1 else None
+        figures["early_changeover_pct"] = worst_excursion_pct(table, currents, edges[0], stop)
+    if len(edges) > 1:
+        figures["return_changeover_pct"] = worst_excursion_pct(table, currents, edges[1])
 
     # Print each calibrated output
     for index, current in enumerate(currents):
@@ -119,11 +162,11 @@ def crossing_figures(table):
     """Figures of the crossing bench: excursion and code changes while the sources cross."""
     done = done_time(table)
     figures = dict.fromkeys(["dev_pct", "code_moves", "cal_err_pct"])
-    if done is None or done + CALIBRATED_TO > column(table, "time")[-1]:
+    if done is None or done + CROSSING_TO > column(table, "time")[-1]:
         return figures
 
-    currents, window = calibrated(table, done)
-    figures["dev_pct"] = worst_excursion_pct(table, currents, window[0])
+    currents = calibrated(table, done + CROSSING_FROM, done + CROSSING_TO)
+    figures["dev_pct"] = worst_excursion_pct(table, currents, done + CROSSING_FROM)
     figures["code_moves"] = code_moves(table, done + 1e-6)
     figures["cal_err_pct"] = worst_error_pct(currents, NOMINAL)
     return figures
@@ -152,16 +195,15 @@ def ramp_figures(table, tolerance=0.01):
 
     instant = ramp_origin(table)
 
-    done = done_time(table)
-    if done is None or done + CALIBRATED_TO > time[-1]:
+    window = final_window(table, done_time(table))
+    if window is None:
         return figures
 
-    currents, _ = calibrated(table, done)
-    finals = [window_mean(time, current, time[-1] - 2e-6, time[-1]) for current in output_currents(table)]
+    finals = calibrated(table, *window)
     settled = [settle_time(time, current, final, tolerance, start=instant) for current, final in zip(output_currents(table), finals)]
     if all(value is not None for value in settled):
         figures["settle_us"] = (max(settled) - instant) * 1e6
-    figures["cal_err_pct"] = worst_error_pct(currents, NOMINAL)
+    figures["cal_err_pct"] = worst_error_pct(finals, NOMINAL)
     return figures
 
 

@@ -13,14 +13,14 @@ from measure.system import NOMINAL, logic_high, output_currents  # noqa: E402
 from measure.timing import first_crossing  # noqa: E402
 from measure.waves import column, read_table  # noqa: E402
 
+# Show the move 1 us after done and the return 10 us later
 BEFORE = 4e-6
-AFTER = 10e-6
+AFTER = 22e-6
 
 # Scale the source currents away from the move, whose switching peaks are shown clipped
 QUIET = 0.5e-6
 
-# Accept a run that stops up to 50 ns short of the window. The system bench
-# stops 10 us after sel starts to move, a little before 10 us after its mid-edge.
+# Accept a run that stops up to 50 ns short of the window
 BACKLASH = 0.05e-6
 
 
@@ -47,7 +47,7 @@ def changeover_window(table, instant):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plots the outputs and the sources around the system bench's sel move.")
+    parser = argparse.ArgumentParser(description="Plots the outputs and the sources around the system bench's sel moves.")
     parser.add_argument("run", help="run folder of the system bench, or its case folder")
     parser.add_argument("--out", required=True, help="picture to write, under 80 kB")
     arguments = parser.parse_args(argv)
@@ -95,7 +95,7 @@ def main(argv=None):
     top.text(0.02, 0.5, f"peaks {min(peaks):.0f} to {max(peaks):.0f} uA at the move, clipped",
              transform=top.transAxes, fontsize=7, va="center")
     direction = "vs1 to vs2" if rising else "vs2 to vs1"
-    top.set_title(f"Changeover of vdda from {direction}, {source}", fontsize=10)
+    top.set_title(f"Changeover of vdda from {direction} and back, {source}", fontsize=10)
     top.grid(True, linewidth=0.3)
     top.legend(fontsize=7)
 

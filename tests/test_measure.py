@@ -108,18 +108,26 @@ def write_table(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
-def system_table(path, calibrated, bump=None, code=22):
+def system_table(path, calibrated, bump=None, code=22, sel_edges=(51e-6, 63e-6)):
+    """Write a system table with done at 50 us and the run ending at 80 us.
+
+    bump is (output, amount, start, stop), a step of one output's current
+    that lasts from start to stop, as a changeover would leave.
+    """
     time = np.linspace(0, 80e-6, 8001)
     done = 50e-6
+    sel = np.zeros_like(time)
+    for edge in sel_edges:
+        sel = np.where(time > edge, 1.2 - sel, sel)
     columns = {"time": time, "v(vddl)": np.full_like(time, 1.2), "v(start)": np.where(time > 5e-6, 1.2, 0.0),
                "v(done)": np.where(time > done, 1.2, 0.0), "v(vref_source)": np.full_like(time, 0.6),
-               "i(vvs1)": np.full_like(time, -20e-6), "i(vvs2)": np.full_like(time, -1e-6),
+               "v(sel)": sel, "i(vvs1)": np.full_like(time, -20e-6), "i(vvs2)": np.full_like(time, -1e-6),
                "i(vvddl)": np.full_like(time, -0.5e-6)}
     for index in range(6):
         columns[f"v(code{index})"] = np.where((code >> index) & 1 & (time > done), 1.2, 0.0)
         current = np.where(time > done, calibrated[index], 11.5e-6)
         if bump and bump[0] == index:
-            current = current + np.where(time > 60e-6, bump[1], 0.0)
+            current = current + np.where((time > bump[2]) & (time < bump[3]), bump[1], 0.0)
         columns[f"i(vout{index})"] = -current
     write_table(path, columns)
     return read_table(path)
@@ -129,7 +137,7 @@ def system_table(path, calibrated, bump=None, code=22):
 def test_system_figures(tmp_path, order):
     values = [10.2e-6, 9.9e-6, 10.1e-6, 9.7e-6, 10.0e-6, 10.05e-6][::order]
     worst = values.index(9.7e-6)
-    table = system_table(tmp_path / "system.txt", values, bump=(worst, 0.25e-6))
+    table = system_table(tmp_path / "system.txt", values, bump=(worst, 0.25e-6, 64e-6, 66e-6))
     figures = system.system_figures(table)
     assert figures["cal_err_pct"] == pytest.approx(3.0, rel=1e-6)
     assert figures["target_err_pct"] == pytest.approx(3.0, rel=1e-6)
@@ -139,8 +147,41 @@ def test_system_figures(tmp_path, order):
     assert figures["code"] == 22
     assert figures["done_us"] == pytest.approx(50, rel=1e-3)
     assert figures["search_us"] == pytest.approx(45, rel=1e-3)
+    assert figures["sel_after_done_us"] == pytest.approx(1, abs=0.02)
     for index, value in enumerate(values):
         assert figures[f"iout{index}_ua"] == pytest.approx(value * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, early, back", [(53e-6, 0.3, 0.0), (70e-6, 0.0, 0.3)])
+def test_system_splits_the_changeover_at_each_move(tmp_path, start, early, back):
+    table = system_table(tmp_path / "system.txt", [10e-6] * 6, bump=(2, -0.03e-6, start, start + 1e-6))
+    figures = system.system_figures(table)
+    assert figures["early_changeover_pct"] == pytest.approx(early, abs=1e-9)
+    assert figures["return_changeover_pct"] == pytest.approx(back, abs=1e-9)
+    assert figures["changeover_pct"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["done_step_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_system_keeps_the_step_at_done_apart(tmp_path):
+    table = system_table(tmp_path / "system.txt", [10e-6] * 6, bump=(5, 0.7e-6, 50.2e-6, 50.5e-6))
+    figures = system.system_figures(table)
+    assert figures["done_step_pct"] == pytest.approx(7.0, rel=1e-6)
+    assert figures["changeover_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_system_without_a_move_after_done_has_no_changeover(tmp_path):
+    table = system_table(tmp_path / "system.txt", [10e-6] * 6, sel_edges=(30e-6,))
+    figures = system.system_figures(table)
+    assert figures["cal_err_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["changeover_pct"] is None and figures["early_changeover_pct"] is None
+
+
+def test_system_reads_the_calibrated_value_after_settling(tmp_path):
+    table = system_table(tmp_path / "system.txt", [10e-6] * 6)
+    kept = table["time"] <= 59e-6
+    short = {name: values[kept] for name, values in table.items()}
+    figures = system.system_figures(short)
+    assert figures["cal_err_pct"] is None and figures["changeover_pct"] is None
 
 
 def test_crossing_counts_code_moves(tmp_path):
@@ -148,6 +189,13 @@ def test_crossing_counts_code_moves(tmp_path):
     assert system.crossing_figures(table)["code_moves"] == 0
     table["v(code0)"] = np.where(table["time"] > 70e-6, 1.2, table["v(code0)"] * 0)
     assert system.crossing_figures(table)["code_moves"] == 1
+
+
+def test_crossing_reads_before_the_sweep(tmp_path):
+    table = system_table(tmp_path / "crossing.txt", [10e-6] * 6, bump=(4, 0.4e-6, 65e-6, 80e-6))
+    figures = system.crossing_figures(table)
+    assert figures["cal_err_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["dev_pct"] == pytest.approx(4.0, rel=1e-6)
 
 
 def test_system_without_done_prints_no_calibrated_figure(tmp_path):

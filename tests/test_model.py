@@ -268,10 +268,10 @@ def calibration_table(path, code, currents, done=40e-6, stop=60e-6):
     for index in range(6):
         columns[f"v(code{index})"] = np.where((words >> index) & 1, 1.2, 0.0)
 
-    # Step the first output half way through the window, from 5 to 7 us after done
+    # Step the first output half way through the window, the run's last 2 us
     for index, current in enumerate(currents):
         late = current + (0.2e-6 if index == 0 else 0.0)
-        columns[f"i(vout{index})"] = -np.where(time > done + 6e-6, late, np.where(after, current, 12e-6))
+        columns[f"i(vout{index})"] = -np.where(time > stop - 1e-6, late, np.where(after, current, 12e-6))
     write_table(path, columns)
 
 

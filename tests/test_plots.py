@@ -124,7 +124,7 @@ def test_dac_missing_run_fails(tmp_path, capsys):
 
 # Changeover
 
-def system_columns(stop=40e-6, sel_at=25e-6, names=None):
+def system_columns(stop=50e-6, sel_at=25e-6, names=None):
     time = np.arange(0, stop + 1e-12, 0.1e-6)
     step = (time >= sel_at).astype(float)
     columns = {"time": time, "v(vs1_source)": np.full_like(time, 3.0), "v(vs2_source)": np.full_like(time, 2.9),
