@@ -28,6 +28,8 @@ Design
                                                                                   │
                                                  vref (0.6 V) ──► preamp ──► strongarm ──► comp
 
+    sel ──► hold_timer ──► sel_late to supply_mux, track to fanout (holds the legs' gate)
+
 The multiplexer passes the selected source to vdda through PMOS pass
 devices. A cross-coupled pair holds their common well, vwell, at the higher
 of the two sources, a comparator assist holds it there when the sources are
@@ -40,7 +42,9 @@ calibrated outputs move by 191 to 273 ppm/C (model bench, CI run, see
 "Long sweeps"). A trim DAC of
 37 fixed units, six binary bits and a half-unit round cell mirrors it into
 the fan-out, whose master feeds six cascoded NMOS sinks and, while
-calibrating, a seventh leg whose PMOS copy drives ical. The trim logic,
+calibrating, a seventh leg whose PMOS copy drives ical. The master and the
+legs are thick-oxide devices, so their gate does not leak, and a hold
+timer keeps that gate on its capacitance through every move of sel. The trim logic,
 trim_sar, runs a six-bit successive-approximation search on the comparator's
 decision of ical against vref, then adds the half unit. Its code lives in
 the 1.2 V domain, so it survives every changeover of the analog supply.
@@ -149,8 +153,9 @@ Normal operation
 4. The search then decides the six bits, MSB first. A bit is kept when ical
    is below vref. The upper bits step ical furthest, so their slots are
    longer.
-5. Three cycles after the last decision done rises, round adds half an LSB
-   and cal_en falls. done rises 54 cycles after start, 54 us at 1 MHz. You
+5. One cycle after the last decision round adds half an LSB and cal_en
+   falls, while the fan-out's bypass still holds the outputs to the master.
+   Two cycles later done rises, 54 cycles after start, 54 us at 1 MHz. You
    may stop the clock after that.
 
 .. list-table:: Search schedule
@@ -179,7 +184,10 @@ Normal operation
      - 1.5
 
 After calibration you may move sel at any time. The code is held in the
-1.2 V domain and the outputs ride through the changeover.
+1.2 V domain. Every edge of sel starts the hold timer, which opens a switch
+between the fan-out's master and its legs' gate before the multiplexer
+moves vdda, and closes it 4.2 to 6.7 us after the last edge, once the
+reference has recovered. The outputs hold on the legs' gate meanwhile.
 
 Special cases
 -------------
@@ -191,8 +199,9 @@ Special cases
   clock period, restarts the search at mid-scale, and done then rises 54
   cycles after the restart. A move after the last decision changes nothing.
 * A new rising edge of start after done runs a new calibration.
-* The fan-out filter's bypass opens 3 to 6 us after cal_en falls, so that
-  the master absorbs the step of the calibration leg switching off.
+* The fan-out filter's bypass opens 3 to 6 us after cal_en falls, 1 to
+  4 us after done. A move of sel while it is still closed holds the outputs
+  about 0.5% away from their filtered value until the hold releases.
 
 Performance
 -----------

@@ -46,11 +46,30 @@ Make before break at slow and cold with 3.6 V sources
 
 Random shifter state without vddl
    With vddl at 0 V both pull-downs are off and the shifter latch kept its
-   power-up state, so a pass device could conduct. A small latch on vwell now
-   detects vddl. vddl sets it, capacitive coupling clears it at power-up, and
-   its output forces both pass gates high through the NANDs. A loss of vddl
-   after it was present is not detected, so the last selected pass device then
-   stays on.
+   power-up state, so a pass device could conduct. A small latch on vwell
+   then detected vddl. vddl set it and capacitive coupling cleared it at
+   power-up, so a loss of vddl after it had been present was not detected.
+   With vddl removed after power-up a pass device stayed on at every
+   corner, 36 uA at tt, 49 uA at slow and 30 uA at fast into a vdd/30 uA
+   load 10 us later (muxpower bench, local runs of the same deck with the
+   latch), and at fast a 10 ms ramp without vddl passed 18.2 uA.
+
+   The detector is now a level detector. A chain of four long PMOS (0.3 by
+   50 um each) with their gates on vddl pulls goodn up to the well whenever
+   vddl is absent, at any well voltage, and two series NMOS on vddl pull it
+   down when vddl is present. The chain draws 32 to 58 nA in the quiescent
+   case and at most 92 nA with vddl at 1.08 V and the well at 3.6 V. vdda
+   falls below 0.5 V within 1.85, 2.52 and 1.73 us of vddl falling in
+   100 ns at tt, slow and fast, and with vddl falling over 1 ms the
+   detector trips at 0.62 to 0.70 V (local runs). The rows mux_off_lost and
+   mux_off_slow_ramp read 7.5e-5 uA and 0.005 uA at tt (muxpower bench,
+   ``signoff sim``, local runs). At the slow corner the 10 ms ramp stops in
+   ngspice at 2.95 ms, where the starved assist oscillates (see "Back-flow
+   in every power-up order"), with vdda below 5 mV up to the stop. The
+   four PMOS stand in two new rows of the well, which grew to 5621 um2 with
+   366 um of edge, and ``circuits/mux_well.sp`` carries the new junction
+   (is = 1.3e-15 A, cjo = 745 fF). One row of four gave 5839 um2 and a
+   place above XM8 5941 um2.
 
 Assist bias starved during the ramp
    The first assist bias came from vddl, and the well lagged 0.4 V with vddl
@@ -88,27 +107,44 @@ Well assist on the wrong source during an unequal ramp
    the typical corner reaches with both sources on 10 us ramps, as before
    the change (local runs, rows ramp_backflow and unequal_ramps_backflow).
 
-Starved assist buffers and pass gate clamps
-   The first attempt let the assist switches act only once its bias was
-   established. The buffers' pull-downs ran through sinks of the assist's
-   bias, and small capacitors held the switch gates at the well until then.
-   With both sources rising together, this left the well to its junctions
-   for longer. It lagged vdda by 0.4 V, the deselected pass device then
-   conducted from vdda into vs2, and 5.4 uA flowed into vs2 at typical in a
-   local run of the multiplexer alone. Clamps that pulled the deselected
-   pass gate up to vdda while the assist was undecided cut this to 0.54 uA
-   or less at every corner in the same runs. But the sinks' nanoamps and
-   the clamps' loop through the well made the well bench's dc operating
-   points fail at the assist's decision, at the typical or the slow corner
-   depending on the sizes, and ngspice's fallback left the well 88 to
-   197 mV low. A third version kept the starved buffers and held both pass
-   devices off until the assist had decided, in place of the clamps. It
-   kept the current into either source at 1.55 uA or less in the runs of
-   the multiplexer alone, but even with the well bench's larger iteration
-   limit (below) its dc sweeps stopped at the fast corner and read 77.6 mV
-   at slow_bcs through the same fallback. All three were dropped. The
-   assist's bias still comes from the well, so it still decides late, but
-   its guess can no longer tie the well to a source far below the other.
+Back-flow in every power-up order
+   The muxpower bench powers the multiplexer alone up in every order that
+   the ranges allow, each source at 2.2 or 3.6 V on 10 or 100 us ramps,
+   together, one after the other in both orders and one alone, with vddl
+   present, sel on the higher source and the IP's load on vdda. Up to
+   11.4 uA at tt, 38.2 uA at slow and 11.6 uA at fast flow into the lower
+   source, against 2 uA, and some runs stop in ngspice on the well's
+   junction (``signoff sim``, local runs). The latch detector gave the same
+   figures within 0.3 uA, so the cause is the well assist. With both
+   sources on 10 us ramps to 3.6 and 2.2 V, the comparator has too little
+   bias to decide at 1.6 V, its switch beside vs2 conducts, and the well,
+   fed from vs1, drains into vs2 (10.7 uA at tt). XMAO2 sees only 0.64 V of
+   drive there and loses to the buffer. Where one source overtakes the
+   other, the assist's switches break before they make in one direction
+   only, and for about 2 ns both conduct. Once both sources are up the
+   current into the lower source is 0.005 nA at tt and 0.8 nA at fast
+   against 10 nA, and a source that rises alone sends at most 0.12 uA
+   back. Three attempts are recorded (local runs).
+
+   1. XMAO1 and XMAO2 four times wider: the co-rising case fell from 10.4
+      to 2.03 uA at tt, 37.6 to 7.43 uA at slow and 3.66 to 0.79 uA at
+      fast, and the crossing cases did not move. The well bench's droop at
+      slow rose from 15.3 to 79.8 mV, and more slow runs stopped. Dropped.
+   2. A buffer on the gate of the switch beside vs2 that breaks fast and
+      makes slowly: 93.0 uA at slow and 80.3 uA at fast, because the late
+      make leaves the well 0.5 V behind the rising source and the
+      deselected pass device then conducts from vdda. Dropped.
+   3. The first attempt with twice the well capacitor: the slow crossing
+      cases fell to 1.17 uA, but the fast crossing stayed at 10.9 uA and
+      the co-rising case rose to 4.28 uA. Dropped.
+
+   The row mux_backflow stays on the pending list. A fix needs a
+   break-before-make of the two assist switches in both directions and an
+   assist that waits for its own bias, which the hold-offs of "Assist held
+   until its bias is ready" did not reach with robust dc operating points. The whole-IP ramp bench's
+   back-flow rows, whose sources rise on the ramps of the specification's
+   ramp row, stay met (1.41 and 1.27 uA at tt on the extracted core, local
+   run).
 
 Back-flow into vs2 on the drawn core
    With the extracted core in the ramp bench, both sources rising together
@@ -137,176 +173,48 @@ Back-flow into vs2 on the drawn core
       muxramp bench as before (local runs of the ramp, well and muxramp
       benches at the three corners).
 
-Assist held until its bias is ready, a fourth round
-   A fourth round of attempts tried again to keep both assist switches off
-   until the assist's bias is established, and to make each assist switch
-   only once the other's gate is high. Every version was judged by
-   ``signoff sim`` of the well and muxramp benches, or local copies of the
-   well bench, and by a local deck of the multiplexer alone with a 100 kOhm
-   and 10 pF load under the ramp cases (both sources on 10 us ramps, 10 and
-   100 us in both orders, both on 100 us). With the present multiplexer
-   that deck gives at most 0.50 uA into either source at tt, 0.14 uA at
-   slow and 0.29 uA at fast.
+Assist held until its bias is ready
+   Three attempts and three later rounds of attempts tried to keep the
+   assist switches off until the assist's bias is established. Each was
+   judged by the well bench and by local decks of the multiplexer alone
+   with 100 kOhm and 10 pF on vdda, with both sources on 10 us ramps, both
+   on 100 us, and 10 against 100 us in both orders. With the present
+   multiplexer that deck gives at most 0.50 uA into either source at tt,
+   0.14 uA at slow and 0.29 uA at fast (local runs).
 
-   1. A latched ready detector, a copy of a comparator sink pulling a node
-      down against the rising well through 13.5 fF, gating the switches
-      with the decision and the other switch's gate. Ready came at a well
-      of about 1.7 V, and until then the well lagged 0.4 V, so the
-      deselected pass device conducted into vs2, 34.1 uA at tt.
-   2. The same with 6 fF, and the pass devices held off until ready. When
-      the switch made, the well stepped up about 0.36 V and coupled
-      5.71 uA into vs2 at tt, and the well bench's operating points failed
-      at all three corners.
-   3. Weaker assist switches against that step. The well bench read
-      722 mV at tt, since the logic's crowbar current at the decision is
-      more than a weak switch supplies.
-   4. A ready node without the latch, which chattered with the well's step
-      (4.02 uA at tt) and failed the well bench at slow.
-   5. Ready from two mirrors of the bias chain, with no coupling to the
-      well. The well bench found a second DC state with the well 1.4 V
-      below vs2.
-   6. A shared pull-down on the bias node for the make. The well bench's
-      operating points failed at all three corners.
-   7. The interlock of the switches alone, with two diode-connected PMOS
-      holding the well a diode drop below the higher source while both
-      switches are off. The well bench completes (24.6, 61.7 and 47.8 mV,
-      where the present design gives 24.6, 15.2 and 28.0 mV), but the
-      muxramp bench stops at 11.4 us at slow, the ramp deck reaches 2.50 uA
-      at slow, and the well bench's figures move with the order of the
-      netlist's lines, since the well floats in a band at the decision.
+   Whenever the sources rise together, a wait for the bias leaves the well
+   0.35 to 0.45 V low on its junctions. A hold-off that lets the pass
+   devices work through that wait fails on the deselected pass device,
+   which then conducts from vdda into the lower source. Starved assist
+   buffers let 5.4 uA into vs2 at tt, a latched ready detector 34.1 uA, and
+   ideal gates that held the switches off until the well passed 1.4 V let
+   7.7, 12.0 and 16.3 uA at tt, slow and fast. A hold-off that also holds
+   the pass devices off fails on the catch-up instead. When the assist
+   switch made, the well stepped up about 0.36 V and coupled 5.71 uA into
+   vs2 at tt, and when the held pass device turned on, vdda stepped up 0.8
+   to 1.2 V and up to 6.6 uA flowed back into the higher source.
 
-   None was kept. Whenever the sources rise together, a wait for the bias
-   leaves the well 0.35 to 0.45 V low on its junctions, and then either the
-   deselected pass device conducts into the lower source or the well's
-   catch-up step couples microamps into it. The present assist acts from a
-   well of about 0.7 V, and only ties the well to a source within a
-   threshold of the other, which keeps the back-flow rows met.
+   The versions that kept the back-flow low failed the well bench. Clamps
+   that pulled the deselected pass gate up while the assist was undecided
+   kept the back-flow at 0.54 uA or less, but the well bench's dc operating
+   points failed, and ngspice's fallback left the well 88 to 197 mV low. A
+   hold-off built in transistors, with a nanoampere reference on the well,
+   a ready signal, slowly made assist switches and pass devices held until
+   vdda stood near the well, kept the back-flow at 0.79 uA or less and met
+   every row of the muxramp bench, but the well bench's dc operating points
+   failed at tt and slow. Every way to a robust operating point tried on it
+   (other ready signals and start-ups, node sets, resets, more gmin or
+   source steps) still failed at one corner or more, and which sweep failed
+   changed with small changes of size. The added logic as a whole leaves
+   the operating point ill-conditioned.
 
-Assist held until its bias is ready, a fifth round
-   A fifth round measured why each hold-off has failed. It used a local
-   deck of the multiplexer alone, with 100 kOhm and 10 pF on vdda, vddl
-   rising over 5 us and sel on the higher source, in four cases: both
-   sources on 10 us ramps, both on 100 us ramps, and 10 against 100 us in
-   both orders. With the present design the deck gives at most 0.44 uA
-   into either source at tt, 0.14 uA at slow and 0.25 uA at fast. With
-   both sources on 10 us ramps at tt, the assist ties the well to a source
-   more than 40 mV below the other while the well is between 1.16 and
-   1.53 V.
-
-   1. Ideal gates. Behavioural sources held both assist switches off until
-      the well passed 1.4 V. vddl turned the selected pass device on while
-      the well still lagged 0.4 V, and the deselected pass device then
-      conducted from vdda into the lower source. With both sources on
-      10 us ramps that gave 7.7 uA at tt, 12.0 uA at slow and 16.3 uA at
-      fast, and with the gate at 0.9 V it gave 6.1, 12.0 and 4.9 uA. Eight
-      of the 24 runs stopped early at the behavioural sources' steps. Of
-      the six runs quoted here only the slow one at 1.4 V stopped, at
-      9.0 us, after its peak at 6.0 us. A hold-off of the assist must also
-      hold the pass devices off until the well has caught up.
-   2. The comparator's own limit. With its hysteresis removed, the well
-      held at the higher source and the sources 2% apart on 100 us ramps,
-      the comparator named the higher source from a source level of 1.14
-      to 1.28 V at tt, 1.48 to 1.57 V at slow and 0.82 to 0.96 V at fast.
-      With the bias chain replaced by a constant 5 nA, it did so from 0.50
-      to 0.59 V at tt and 0.65 to 0.72 V at slow, and with 1 nA from 0.65
-      to 0.77 V at slow. The chain's current, which grows with the square
-      of the well voltage, sets where the assist can decide.
-   3. No assist. With both assist switches held off for good, the muxramp
-      bench at fast gave 3.96 uA into the load with vddl absent (mux_off,
-      at most 0.1 uA) and 2.43 uA into vs2 while both sources rose
-      (mux_bridge, at most 2 uA). The assist is needed while vddl is
-      absent, so its bias cannot come from vddl alone.
-   4. A second bias branch from vddl, four lv NMOS of 0.15 by 100 um into
-      the mirror master. With it, the assist no longer tied the well to a
-      source more than 40 mV below the other in any run, over the part
-      that ran, except at the end of the 100 us ramp where vs1 overtakes
-      vs2, and there the present design does the same. That crossing is the
-      hysteresis and the comparator's delay at 0.03 V/us. But the slow
-      run with both sources on 10 us ramps stopped at 9.3 us on the well's
-      junction, and at slow with vs2 first the decision flipped to vs1 for
-      about 50 ns at 5.4 us, with vs1 at 0.12 V, and 0.91 uA flowed into
-      vs1. Not kept.
-   5. The three parts with ideal sources. A behavioural 5 nA bias that
-      turns on between 0.6 and 0.8 V of well replaced the chain, and a
-      behavioural ready signal at 1.0 V of well gated both assist buffers
-      and, through a slow inverter, the vddl detector's output. Holding the
-      pass devices off kept vdda low, so the selected pass device charged
-      vdda's 10 pF by 0.8 to 1.2 V in nanoseconds when it turned on,
-      and the current into the higher source after that step reached
-      6.0 uA at tt and 6.6 uA at fast (both sources on 100 us ramps) and
-      5.0 uA at slow (vs1 first). At fast with both sources on 10 us ramps
-      the assist also kept a decision for vs2 that it had taken before
-      ready, from 3.8 to 5.7 us, and 2.3 uA flowed into vs2 when it
-      changed. The pass devices therefore also need a slow turn-on after a
-      hold, and the comparator a reset of its hysteresis until ready.
-      Not kept.
-
-   By these runs a fix needs three parts together. The first is a bias for
-   the assist that is established from about 0.8 V of well without vddl,
-   which takes a supply-independent nanoampere reference with its own
-   start-up in place of the chain. The second is a ready signal from that
-   bias that holds the assist switches off until then and makes them
-   slowly, so that the well's catch-up couples little into the lower
-   source. The third holds the pass devices off until the well has caught
-   up and then turns them on slowly. The sixth round below built them.
-
-Assist held until its bias is ready, a sixth round
-   The sixth round built the three parts in transistors and ran them in
-   the same local deck, at the three corners.
-
-   * A nanoampere reference on the well beside the chain, a weak-inversion
-     pair of 1 to 4 with a long NMOS in triode as its resistor and a PMOS
-     mirror, about 4 nA into the assist's mirror master at tt. Its
-     start-up is a node that a small capacitor lifts with the well and
-     that the loop pulls low once it runs, and an inverter of that node is
-     the ready signal. In a deck of its own the reference reached half its
-     current from a well of 0.56 to 0.95 V, and ready rose at 0.74 to
-     1.36 V.
-   * The assist's buffers as NAND gates with ready, each switch gate with
-     0.6 pF and a weak pull-down so that the switches make slowly.
-   * The vddl detector's output held until a slow inverter of ready has
-     fallen, and a PMOS from the well to vdda while ready and vddl are
-     present and the pass devices are still held, so that vdda stands near
-     the well when they turn on.
-   * The hysteresis held off until the same delayed signal, and the
-     comparator's input PMOS in wells tied to their own sources, so that
-     the lagging well no longer skews the decision at ready.
-
-   In the ramp cases this gave at most 0.79 uA into either source at tt,
-   0.40 uA at slow and 0.65 uA at fast. The assist never tied the well to a
-   source more than 40 mV below the other during power-up, and every row of
-   the muxramp bench was met at the three corners (``signoff sim``, local
-   runs). But the well bench's dc operating points failed at tt and slow.
-   In several sweeps after the first, gmin stepping, source stepping and
-   the transient operating point all failed. With an ideal ready that
-   depends on the well alone in place of the transistor one, the circuit
-   completed the well bench (30.7 mV at tt).
-
-   Five ways to a robust operating point were tried in local runs of the
-   bench at tt: ready from the loop's own currents, ready from the mirror
-   master's node, the loop started from the chain and from vddl in place of
-   the capacitor, node sets for the logic, and a reset before each sweep.
-   Each still failed in one or more sweeps, and which sweeps failed changed
-   with small changes of size. A sixth way, a ready from the well's voltage
-   alone (a PMOS diode on top of the chain and an NMOS whose gate sits on
-   that diode's node), completed the well bench at tt (42.6 mV, local
-   ``signoff sim``), met every row of the muxramp bench at the three
-   corners and kept the ramp cases that completed at 0.68 uA or less, but
-   its operating points still failed at slow and fast, and one slow ramp
-   case stopped at 7.7 us on the well's junction. With the reference's
-   start-up removed the slow sweeps still failed. A seventh version without
-   the reference, its bias from the chain and from four lv NMOS of 0.15 by
-   100 um on vddl, failed at tt and slow as well and completed at fast
-   (51.2 mV), with the ramp cases at 0.71 uA or less where they completed
-   (two of the twelve stopped) and the muxramp rows met. It would also have
-   left the assist without an established bias while vddl is absent. In a
-   shortened sequence of the well bench's sweeps, removing capacitors that
-   play no part in dc changed which sweeps failed, and more gmin steps,
-   more source steps or more Newton iterations made it worse. The added
-   logic as a whole, not one device, leaves the operating point
-   ill-conditioned. Not kept. A fix needs a hold-off whose dc solution
-   ngspice finds from the end of the previous sweep at every corner, and
-   none was found.
+   The assist cannot take its bias from vddl alone either. With both assist
+   switches held off for good, the muxramp bench at fast gave 3.96 uA into
+   the load with vddl absent, against 0.1 uA in the row mux_off. The design
+   therefore keeps the assist as it is. It acts from a well of about 0.7 V,
+   before its bias is established, and the source-difference switches
+   beside its buffers keep its guess from tying the well to a source far
+   below the other, which keeps the back-flow rows met.
 
 Well sweeps that fell back to a transient operating point
    After the assist change, the well bench at the crossing corner slow_bcs
@@ -550,6 +458,17 @@ sel moves that the logic never saw
    110.5 us against 60.5 us for an undisturbed search, and the outputs end
    at 0.10%.
 
+Copy leg's kick at done
+   Once the system bench judged the outputs from done onwards, they showed
+   a dip of 6.4 to 8.9% for about 0.2 us at done (figure done_step_pct,
+   local runs on the extracted core with the hold). At tt without the hold
+   the outputs fell to 9.30 uA 0.08 us after done. cal_en fell with done
+   and switched the copy leg off, and the switch-off kicked the legs' gate
+   (see "Outputs low after calibration at the fast corner"). The trim logic
+   now moves round and cal_en one cycle after the last decision, two cycles
+   before done, so the kick is over by the time done rises. The dip at done
+   is then 0.10 to 0.64% (the same runs).
+
 Calibration accuracy
 --------------------
 
@@ -585,19 +504,45 @@ Outputs low after calibration at the fast corner
    read 1.49% there. The fast corner now reads 1.37%.
 
 Outputs below the copy while they hold
-   After calibration the outputs sit below the current that the copy had
-   at the same code, by 0.56% at the fast corner, 0.28% at typical and
-   0.12% at the slow corner. The seven lv NMOS leg gates leak 3.9 nA at
-   the fast corner, and the current flows through the filter's 213 kOhm,
-   0.83 mV below the master's gate. Block runs that removed the filter
-   capacitor, the bypass switch and the leg gates in turn found all the
-   current in the leg gates. While calibrating the bypass shorts the
-   resistor, so the copy does not see the offset. The offset is the
-   filter's time constant times the gate leakage density over the gate
-   capacitance density, so resizing the legs does not change it. It is not
-   fixed. A compensating current from a leaking replica gate, or a last
-   decision taken through the filter, would remove it. The error budget
-   carries it as its own term.
+   With the thin-oxide legs, the outputs sat below the current that the
+   copy had at the same code after calibration, by 0.56% at the fast
+   corner, 0.28% at typical and 0.12% at the slow corner. The seven lv NMOS
+   leg gates leaked 3.9 nA at the fast corner, and the current flowed
+   through the filter's 213 kOhm, 0.83 mV below the master's gate. Block
+   runs that removed the filter capacitor, the bypass switch and the leg
+   gates in turn found all the current in the leg gates. While calibrating
+   the bypass shorts the resistor, so the copy did not see the offset. The
+   offset is the filter's time constant times the gate leakage density over
+   the gate capacitance density, so resizing the thin-oxide legs could not
+   change it. The master and the legs are now thick-oxide (see "Thick-oxide
+   legs and the DAC's headroom"), whose gates do not leak, and the offset
+   went with the thin-oxide gates. The figures above are those of the
+   thin-oxide legs. These notes give no figure of the offset with the
+   thick-oxide legs.
+
+Thick-oxide legs and the DAC's headroom
+   The hold (see "Changeover hold") needs legs whose gates keep their
+   charge, so the fan-out's master and its seven legs became thick-oxide
+   NMOS. The DAC needs itrim, the master's gate, at or below 1.05 V at the
+   slow corner's 12 uA, and square devices broke that headroom. With W = L
+   = 12.6 um itrim sat at 1.05 V at tt and 1.16 V at slow, and with W = L =
+   22.7 um at 1.15 V at slow. The master and the legs are now 30 by 12 um,
+   W = 2.5 L, and itrim at slow on the real DAC runs from 0.955 V at code
+   31 to 1.025 V at code 63 (local runs).
+
+   By the kit's mismatch figures the copy path's one sigma is 0.37, 0.40
+   and 0.33% at tt, slow and fast, within the 0.45% of the budget. The copy
+   bench with 32 samples at tt reads 0.368%, against 0.339% with the
+   thin-oxide legs. Eight samples gave 0.481%, which is good only to about
+   27% of its value, so the check takes the 32 samples (local runs).
+
+Master pole with thick-oxide legs
+   While calibrating, the master's pole is budgeted at 200 ns. Legs of 32
+   by 13 um with 1 um switches put it at 225, 285 and 235 ns at tt, slow
+   and fast. The legs are now 30 by 12 um, and the filter's 1 pF capacitor
+   is gone, since the legs' gates alone give the filter its 1.7 to 2.0 us
+   on 213 kOhm. The pole is then 163, 187 and 174 ns at 10 uA with the
+   bypass closed (local runs).
 
 Calibration copy at the wrong drain voltage
    The seventh leg's cascode drain sat one PMOS diode below vdda, while the
@@ -644,8 +589,8 @@ Error budget with the real ical load
         - 0.01 (0.04 at the slow corner)
         - ``copy`` bench
       * - Outputs below the copy while they hold
-        - 0.56 (0.28 at typical, 0.12 at the slow corner)
-        - block runs, see above
+        - gone with the thick-oxide legs (0.56 with the thin-oxide legs)
+        - see above
       * - Drift during conversion
         - 0.20
         - plan
@@ -654,41 +599,253 @@ Error budget with the real ical load
         - 1.40
         - plan
       * - Worst sum
-        - 3.36
+        - 2.80 (3.36 with the thin-oxide legs)
         - against 4% in the specification
 
-   Without mismatch the worst sum is 1.76%, above the 1.4% of the row
-   calibrated_nominal, because the hold offset takes 0.56% where the plan
-   had no such term. The fast corner reads 1.37% because its code with
-   round lands 0.8% below the target rather than a full half LSB.
+   Without mismatch the worst sum is 1.20%, within the 1.4% of the row
+   calibrated_nominal. With the thin-oxide legs it was 1.76%, above the
+   row, because the hold offset took 0.56% where the plan had no such term,
+   and the fast corner read 1.37%, as its code with round landed 0.8% below
+   the target rather than a full half LSB. With the hold and the
+   thick-oxide legs the system bench reads 0.08, 0.80 and 0.84% at tt, slow
+   and fast (local runs, see "Changeover hold").
+
 
 Changeover
 ----------
 
-Wide changeover at the slow corner
-   Moving sel between 3.6 V and 2.2 V and back moved the outputs by 7.5% at
-   the slow corner and 5.5% at typical, against the 5% limit (system bench,
-   row changeover_wide). The excursion was not the 2 us fan-out filter
-   passing a fast spike. It peaked 1.5 us after the step and took 8 us to
-   recover, and a probe run showed why. The gate charge of the PMOS units
-   on pbias and pcasc pulled both gates away from vdda by 40 mV and 90 mV
-   at the step, and the reference loop restored them only over
-   microseconds. The bypass capacitors from pbias and pcasc to vdda grew
-   from 1.35 pF to 7.35 pF each. This cuts the pull to 19 mV and 26 mV.
-   The typical run now moves 3.9% and the fast run 3.2%, but the slow run
-   still moves 5.07% (local sign-off run). Three attempts are recorded.
+Wide changeover before the hold
+   Moving sel between 3.6 V and 2.2 V and back (row changeover_wide) moved
+   the outputs by 7.5% at the slow corner on the schematic and by 11.14% at
+   tt on the first extracted core, against 5%. Every bias of the core rides
+   on vdda. About 0.3 pF of pbias's 16 pF sits on nets that stay near
+   ground, so at the step pbias moves 26 mV less than vdda, and the
+   reference restores it over about 2 us, which the 2 us fan-out filter
+   passed to the outputs. itrim has 229 fF of wiring to vdda in the
+   extraction. A rising vdda kicked it from 0.43 to 0.72 V for a few ns,
+   which reached every output's cascode through the master's cascode and
+   vcasn, and a falling vdda pulled it down and cost about 3.5% more (probe
+   decks of the extracted core, local runs).
 
-   1. Bypass capacitors of 7.35 pF, kept: 7.5% to 5.07% at the slow corner.
-   2. A four times longer fan-out filter, dropped: the calibrated error
-      rose to 4.4%, as the filter had not settled when the calibration
-      window opened.
-   3. Bypass capacitors of 10.8 pF, dropped: 4.99% at the slow corner, but
-      the reference's start from zero took 18.9 us of its 20 us at the slow
-      corner, and the start-up 16.1 us.
+   Nine attempts are recorded, three on the schematic, one on the layout,
+   four on the fan-out and the reference's nodes and one on itrim's track.
+   Three were kept. Bias capacitors of 7.35 pF from pbias and pcasc to vdda
+   took the slow corner from 7.5% to 5.07% on the schematic, pbias's and
+   pcasc's tracks kept beside vdda and shielded took tt from 11.14% to
+   9.56% on the drawn core, and a filter of about 50 ns on the gate of the
+   master's cascode removed most of the spike at the rising edge. A four
+   times longer fan-out filter had not settled when the calibrated value
+   was read (4.4% calibrated error), larger bias capacitors slowed the
+   reference's start to 18.9 us, 2 pF on vcasn took the spike only to
+   -6.03% in the probe, 2 pF on itrim took 0.55% off at slow, capacitance
+   on ncasc either kept the reference from starting or did little, and
+   moving itrim's track put other sensitive nodes beside vdda. With the
+   three kept, the outputs still moved by 8.48% at slow and 5.99% at fast
+   (CI run of commit ee0bca1), and by 7.28% at tt (local run). The charge
+   that the dip takes does not depend on the bias capacitors' size. The fix
+   is the hold below.
 
-   The rest of the excursion is the slow recovery of pcasc and of the
-   fan-out's cascode bias. The row stays on the pending list with its
-   figure.
+Changeover hold
+   The fan-out now holds its legs' gate through every move of sel. A hold
+   switch, a thick-oxide NMOS 1 um wide, sits between itrim and the
+   fan-out's filter and bypass. While the hold is engaged the switch is
+   open, and the legs' gate floats on its own capacitance, whether the
+   bypass is closed or open. The hold timer (``circuits/hold_timer.sp``)
+   engages the hold on every edge of sel, a pulse shorter than its delay
+   included, and releases it 4.2 to 6.7 us after the last edge, at least
+   twice the 2 us over which the reference recovers. Its timing capacitor
+   charges from vddl, which a changeover leaves alone. The multiplexer
+   takes sel_late, a copy of sel delayed through 100 kOhm and 0.86 pF, so
+   the hold is engaged 36 to 62 ns before vdda moves. The bypass gate is
+   frozen while the hold is engaged. The master and the seven legs are
+   thick-oxide, so the held gate does not leak away. The hold bench gives
+   these figures (local runs).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+        - Row
+      * - Pedestal at engagement or release
+        - 0.073%
+        - 0.082%
+        - 0.068%
+        - hold_pedestal, at most 0.3%
+      * - Droop over a hold
+        - 0.017%
+        - 0.019%
+        - 0.016%
+        - hold_droop, at most 0.3%
+      * - Release after the last edge of sel
+        - 5.21 to 5.28 us
+        - 6.60 to 6.68 us
+        - 4.22 to 4.28 us
+        - hold_duration_short and hold_duration_long, 4 to 8 us
+      * - Hold engaged before sel_late moves
+        - 45.8 ns
+        - 62.2 ns
+        - 35.8 ns
+        - hold_lead, at least 10 ns
+      * - Current of the timer at rest
+        - 42 nA
+        - 60 nA
+        - 78 nA
+        - hold_quiescent, at most 300 nA
+
+   The system bench on the extracted core, with the level shifter before
+   its keepers, gave the figures below in local ``signoff sim`` runs of its
+   rows and of changeover_wide. Each cell gives tt, slow and fast. The
+   first timer released 7.6 to 11.9 us after the last edge (see "Hold timer
+   length"), and the earlier trim logic moved cal_en at done (see "Copy
+   leg's kick at done").
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - changeover_wide, %
+        - changeover, %
+        - Calibrated error, %
+      * - First timer, earlier trim logic, outputs read 12 us after the
+          return
+        - 0.94, 2.29, 0.95
+        - 0.90, 0.91, 0.55
+        - not recorded
+      * - First timer, present trim logic, sel back 14 us after the move,
+          outputs read 20 us after the return
+        - 1.09, 2.25, 0.66
+        - 0.46, 0.79, 0.38
+        - 0.06, 0.67, 0.73
+      * - Present timer and trim logic, sel back 10 us after the move,
+          outputs read 13 us after the return
+        - 1.49, 2.45, 1.31
+        - 0.43, 0.91, 0.67
+        - 0.08, 0.80, 0.84
+
+   In the wide changeover the last runs read a calibrated error of 0.36,
+   0.91 and 0.94%. Before the hold the same row read 8.48% at slow and
+   5.99% at fast. These are local runs, and the design with the hold has no
+   CI figure yet.
+
+   A filter of tens of microseconds was the other way to keep the
+   reference's recovery from the outputs. It would have to settle before
+   the calibrated value is read, and a four times longer filter already
+   raised the calibrated error to 4.4%. With the thin-oxide legs, the leak
+   of their gates through the present 213 kOhm already offset the outputs
+   by 0.56% at fast, and that offset grows with the filter's time constant
+   (see "Outputs below the copy while they hold"). A probe of the design
+   review, in its section "Review of the built specification", held the
+   legs' gate and vcasn for 12 us with ideal switches and took the slow
+   corner from 8.51% to 0.34%, while at fast the thin-oxide gates let the
+   held outputs fall 0.28% a microsecond. The design therefore holds the
+   gate, on thick-oxide legs.
+
+A changeover budget for a 1.4 V step
+   The plan budgeted the changeover disturbance at 2% for a 0.7 V step. The
+   sources allow a 1.4 V step, and the disturbance is now budgeted at 2.5%
+   for it, against the 5% of the row changeover_wide. The budget comes from
+   these figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Term
+        - Figure
+        - Source
+      * - Pedestal of the hold, engaging or releasing
+        - at most 0.08%
+        - hold bench
+      * - Droop over a hold
+        - at most 0.02%
+        - hold bench
+      * - A hold with the bypass still closed
+        - about 0.5%
+        - hold bench and probe decks, see "Bypass opening inside a hold"
+      * - Wide changeover of the whole IP
+        - 1.49, 2.45 and 1.31% at tt, slow and fast
+        - system bench with the present timer, local runs
+
+   The slow corner's 2.45% sits at the budget, with no margin left. The
+   row's limit is 5%.
+
+Pedestal of the hold switch
+   With its gate driven straight from the level shifter, the hold switch
+   left much of its channel charge on the legs' gate. The pedestal was
+   0.13, 0.08 and 0.15% at tt, slow and fast with a 1 um switch, 0.22, 0.16
+   and 0.25% with 2 um, and 0.37, 0.30 and 0.40% with 4 um. The driver now
+   slows the switch's gate to about 8 ns through 130 kOhm and 54 fF, so
+   that most of the charge returns to itrim, and the 1 um switch gives 0.07
+   to 0.08%. Two drivers were dropped on the way. A long pull-down in the
+   driver coupled into the switch's gate, +5 V at engagement and -2.7 V at
+   release, and the hold bench stopped on its time steps. A pull-down
+   current taken from vcasn kicked vcasn by 2 mV in 0.1 ns and the outputs
+   15% low for about 1 ns. The driver runs from vdda and vss alone (hold
+   bench and probe decks, local runs).
+
+Bypass opening inside a hold
+   The bypass opens 3 to 6 us after cal_en falls, so a sel move in the
+   first microseconds after done engages the hold while the bypass is still
+   closed. When the bypass then opened inside the hold, its channel charge
+   stayed on the floating gate and moved the outputs by -0.93, -1.02 and
+   -0.88% at tt, slow and fast. A series device on track now freezes the
+   bypass gate while the hold is engaged, and a hold with the bypass closed
+   leaves -0.50, -0.49 and -0.47% (hold bench and probe decks, local runs).
+
+vcasn left unheld
+   The probe of the design review held vcasn as well as the legs' gate, but
+   the design holds only the gate. A 50 mV fall of vcasn moves the outputs
+   by -0.010% at slow, and an ideal-switch hold on vcasn cut the hold
+   bench's excursion at slow only from 0.16 to 0.06%, while it added a kick
+   of its own (local runs).
+
+Hold timer length
+   The first timer, 2.15 MOhm and 8 pF, released the hold 7.6 to 11.9 us
+   after the last edge of sel (hold bench). The calibrated value must be
+   read after the release, so the system bench had to move sel back 14 us
+   after its first move and read the outputs 20 us after the return, and
+   every system run went on 34 us past the first move. The timer is now
+   1.2 MOhm and 8 pF, 4.2 to 6.7 us, still at least twice the reference's
+   recovery (row hold_duration_short, at least 4 us) and inside the system
+   bench's window (row hold_duration_long, at most 8 us). The bench now
+   moves sel back 10 us after its first move and reads the outputs in the
+   run's last 2 us, 14 us after the return and 24 us past the first move.
+   The shorter timer and bench raised the wide changeover from 2.25 to
+   2.45% at slow and from 0.66 to 1.31% at fast (see "Changeover hold").
+
+Shifter outputs lifted by a fast step without vddl
+   A changeover steps vdda by up to 1.4 V within 10 ns. With vddl absent
+   both pull-downs of the level shifter are off, and the off PMOS couples
+   about three quarters of such a step into the low output. A step from 1.6
+   to 3.0 V at tt lifted the low node to 0.95 V, and it still sat at 0.90 V
+   at 79 us, although the state did not flip. Two cross-coupled keeper NMOS
+   now pull the low output down while the other output is high. The shifter
+   bench steps vdda by 1.4 V within 10 ns and back, and gives these figures
+   at tt, slow and fast (local runs).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Keepers
+        - shifter_hold, with vddl, mV
+        - shifter_hold_lost, without vddl, mV
+      * - none
+        - 54.4, 32.3, 43.0
+        - 946, 979, 1075
+      * - 0.3 by 1 um
+        - 82.5, 50.3, 66.8
+        - 78.9, 49.0, 64.8
+      * - 0.3 by 0.45 um, kept
+        - 70.6, 42.4, 56.4
+        - 67.7, 41.0, 54.6
+
+   Both rows allow 100 mV. The 1 um keepers gave larger figures and slowed
+   the rise at slow to 2.58 ns. The kept keepers give rise times of 1.68,
+   2.37 and 1.45 ns and fall times of 0.39, 0.66 and 0.26 ns, against
+   50 ns. They cost some of the figure with vddl present, 70.6 against
+   54.4 mV at tt.
 
 Drawn core
 ----------
@@ -819,95 +976,6 @@ A well that grew past the pass devices
    492 fF). The well bench gives the same droop with the old and the new
    junction (24.593 mV at tt, 15.247 mV at slow and 27.96 mV at fast,
    ``signoff sim`` of the well bench at each corner).
-
-A changeover that moves the outputs more on the drawn core
-   The system bench at tt with sel moving vdda from 3.6 to 2.2 V and back
-   (the case of the row changeover_wide) gave 3.87% on the schematic with
-   its estimated wire loads and 11.14% on the first extracted core. The
-   core alone shows the cause: with itrim held at 1.05 V, a 1.4 V step of
-   vdda moved vdda - pbias by 27 mV at once on the extraction, against 16
-   mV on the schematic with its estimated loads and 8 mV with none, and
-   itrim followed by -13% against -8% and -3.5% (a scratch deck of the
-   core, ``signoff sim`` at tt, 0.1 us after the step). pbias and pcasc had
-   run beside the tracks and trunks of itrim, the bit outputs and vss, and
-   lost about 0.2 pF each to nets that stay near ground. Keeping their
-   tracks and trunks beside vdda, and shielding them from the substrate
-   with vdda on Metal2 and Metal3, brought that coupling to about 0.1 pF
-   and the system figure to 9.67%, and 9.56% on the final layout, still
-   above the 5% of the row. Half as much bias capacitance again (three more
-   28.6 um units on each bias, tried in the scratch deck only) took the
-   core's step from -13.3% to -10.6% and slowed its recovery, so the
-   capacitive division is not the whole cause, and the rest is not found
-   yet. On the layout that draws the multiplexer's later devices, the system
-   bench at tt on Magic's extraction of the core gives 9.25% for the same
-   case (local run), and the reduced extraction that CI now simulates
-   gives 9.84% at fast and 11.5% at slow (CI run).
-
-The two parts of the wide changeover
-   A probe deck of the extracted core with the fan-out, the comparator and
-   the system bench's wire loads, with the code held (30 at slow) and sel
-   stepping vdda from 3.6 to 2.2 V and back, tied one node at a time to
-   vdda or to ground through a 1 nF capacitor from just before the step.
-   The system bench's worst excursion in this case was a spike 20 ns after
-   vdda rose again, -10.41% at slow, -9.69% at fast and -9.27% at tt, and
-   apart from the edges the worst was -8.43% at slow about 1.9 us after
-   vdda fell (``signoff sim`` of the system bench, local runs, without
-   mismatch).
-
-   The spike comes through the master of the fan-out. itrim has 229 fF of
-   wiring to vdda in the extraction, so a rising vdda kicks itrim from
-   0.43 to 0.72 V and the master's cascode node from 0.22 to 1.46 V for a
-   few ns. Through the gate of the master's cascode that moved vcasn by
-   38 mV, and vcasn drives every output's cascode. Holding vcasn removed
-   the spike in the probe.
-
-   The slower dip after vdda falls is pbias. It falls 26 mV less than vdda
-   at the step, since about 0.3 pF of its 16 pF goes to nets that stay
-   near ground, and the reference loop restores it in about 2 us, which
-   the 2 us fan-out filter passes as a dip. Holding pbias to vdda cut the
-   dip after 0.2 us from -8.0% to -3.6%. The charge that the dip takes does
-   not depend on the bias capacitors' size, which is why larger bypass
-   capacitors helped so little. Of pbias's share to ground, the extracted
-   58 fF to vss, the 30 fF wire estimate of the top level and the dip of
-   ncasc (coupled to the DAC's top nodes) each carry part, and removing
-   all three in the probe left -5.05% after the step. About -3.5% more
-   comes from the falling edge pulling itrim down through the same 229 fF.
-   Holding the DAC's top nodes changed nothing, so the DAC's internal nodes
-   take no measurable charge at the step.
-
-   Four more attempts on the fan-out and the reference's nodes, and one
-   on the core's routing, are recorded.
-
-   1. 2 pF from vcasn to ground, dropped: the spike only fell from -10.06%
-      to -6.03% at slow in the probe, since the kick comes through the
-      master cascode's gate.
-   2. The master cascode's gate fed from vcasn through 52 kOhm with 1 pF,
-      about 50 ns, kept (``circuits/fanout.sp``): the spike fell to -2.93%
-      at slow and -2.04% at fast in the probe, and the system bench gives
-      8.48% at slow, 5.99% at fast and 7.28% at tt (local runs). No other
-      row of the system, copy, outreg and settle benches moved by more than
-      0.01 percentage points at the three corners.
-   3. 2 pF on itrim, dropped: 0.55% less at slow, and it would slow the
-      master's pole while the filter is bypassed.
-   4. Capacitance on ncasc, dropped: 20 pF kept the reference from
-      starting by 40 us, as ncasc charges from 0.67 uA, and 2 pF only took
-      the dip from -8.0% to -7.6%.
-
-   A ninth attempt moved itrim's track to the bottom of every channel,
-   away from vdda, in the core's layout. itrim's wiring to vdda fell from
-   229 to 55 fF, but bit 5's cascode node (122 fF) and the reference's
-   ngate (91 fF) took its place beside vdda, and the system bench gave
-   8.72% at slow and 6.49% at fast, with the calibrated error at fast up
-   from 0.80 to 1.14% (local runs without mismatch). It was dropped. A
-   routing fix has to keep every sensitive node off vdda, with a quiet
-   track such as vss between them, not move one net.
-
-   What remains needs the core's routing. In the probe, removing itrim's
-   wiring to vdda, the 58 fF of pbias and pcasc to vss and the top level's
-   wire estimates on them, with ncasc held, gave -3.76% after the down step
-   and under 1.7% at both edges. None of these was drawn, and ncasc was
-   held ideally in the probe, so that part is not proven. The row stays on
-   the pending list with the CI figure.
 
 Run time of the system bench on the extracted core
    The first system run at tt on the extracted core took 341 s of wall time
@@ -1391,3 +1459,25 @@ Ramp settle time from the slower generator
    52.3 us in order 2. A test with two generators ending at 2.2 V on 10 us
    and 100 us ramps, in both orders, holds the origin to the 10 us
    generator's arrival within 20 ns.
+
+Calibrated value read while the bypass opened
+   The calibrated value was read 5 to 7 us after done, inside the bypass's
+   opening 3 to 6 us after cal_en falls and before the filter had settled.
+   The system bench now calibrates on the higher source, moves sel to the
+   other source 1 us after done and back 10 us later, and reads the outputs
+   in the run's last 2 us, 14 us after the return. The ramp bench reads
+   them in its last 2 us, and the crossing bench 9 to 11 us after done,
+   just before its sweep. The measurement gives no calibrated figure when
+   the reading window begins less than 10 us after done, so a bench that
+   ends too soon fails its rows. Two tests in ``tests/test_measure.py``
+   check both windows,
+   ``test_system_reads_the_calibrated_value_after_settling`` and
+   ``test_crossing_reads_before_the_sweep``.
+
+A shifter hold figure that could not fail
+   The shifter bench moved vdda at 0.1 V/us with vddl present and read
+   0.05 mV against the 100 mV of the row shifter_hold, a figure that cannot
+   fail. It now steps vdda by 1.4 V within 10 ns and back, as a changeover
+   does, with vddl present (shifter_hold) and absent (shifter_hold_lost).
+   The new case found the shifter's low output lifted without vddl (see
+   "Shifter outputs lifted by a fast step without vddl").

@@ -301,6 +301,98 @@ whole-IP benches onto the extracted core, found these cases.
      - On the extracted core the changeover of sel from 3.6 V to 2.2 V and
        back moves the outputs by about 10%, against 5%.
      - medium
-     - *open*: four recorded attempts are in the design notes.
-     - project row changeover_wide at slow and fast.
+     - The fan-out's legs are thick-oxide and hold their gate through
+       every move of sel (row 25, design notes).
+     - project row changeover_wide at every corner, in both directions.
 
+Review of the built specification
+---------------------------------
+
+When this review was held, the CI run of the built design met 59 of the
+60 rows. The review read the specification, the plan and the landed
+netlists, benches and measurements, worked cases by hand, and ran further
+cases on the extracted core at the three corners. Each row names the fix
+that the design now carries and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Every bias rides on vdda, so a changeover from 3.6 V to 2.2 V and
+       back reached the outputs through the reference's recovery, 8.48% at
+       slow and 5.99% at fast against 5% (CI run). pbias fell 26 mV less than vdda,
+       and the reference restored it over about 2 us, which the 2 us
+       fan-out filter passed. A longer filter could not help while the
+       legs were thin-oxide, since their gates' leak already offset the
+       outputs by 0.56% at fast through the filter's resistor.
+     - high
+     - The fan-out's master and legs are thick-oxide, and a hold switch
+       lets the legs' gate float from every edge of sel until 4.2 to
+       6.7 us after the last one. The multiplexer takes a delayed copy of
+       sel, so the hold is engaged 36 to 62 ns before vdda moves, and the
+       bypass gate is frozen while the hold is engaged. The disturbance is
+       budgeted at 2.5% for a 1.4 V step (design notes).
+     - project rows changeover_wide and changeover_early_wide at every
+       corner, in both directions, and rows hold_pedestal and hold_droop
+       on the ``hold`` bench.
+   * - 26
+     - A sel move just after done reached unfiltered outputs. The bypass
+       opened 3 to 6 us after cal_en fell, and the trim logic had stopped
+       listening to sel at the last decision, so the legs' gate still sat
+       on itrim. With sel moving about 1 us after done the outputs moved by
+       18.0% at slow, 9.9% at fast and 14.9% at tt with vs2 at 2.2 V. The
+       changeover rows passed only because sel moved 7 us after done.
+     - high
+     - The hold engages at any edge of sel whether or not the bypass is
+       closed, and the bypass stays as it is until the hold releases. The
+       trim logic moves round and cal_en two cycles before done, so the
+       copy leg's switch-off kick is over by done.
+     - project row changeover_early at every corner, with sel moving 1 us
+       after done.
+   * - 27
+     - The changeover rows moved vdda one way at each corner, and the slow
+       corner calibrated on the lower source, against the rule that sel
+       selects the higher source until done. Calibrated on 2.9 V and
+       stepping down to 2.2 V, the slow corner moved by 3.83% where the
+       step up gave 3.31%.
+     - medium
+     - The system bench calibrates on the higher source, moves sel to the
+       other source 1 us after done and back 10 us later.
+     - the changeover rows at every corner, each calibrating on the higher
+       source and moving both ways.
+   * - 28
+     - The vddl detector is a latch that only power-up clears. With vddl
+       present through power-up and then removed, a pass device stayed on
+       at every corner, 30 uA into a 100 kOhm load 50 us later, so the
+       block kept drawing current from the coin cell while the radio's
+       logic slept.
+     - high
+     - A level detector of vddl.
+     - mux_off rows on a 10 ms ramp without vddl and after vddl is
+       removed.
+   * - 29
+     - Two measurements could not see what they claimed. The calibrated
+       value was read 5 to 7 us after done, inside the bypass's opening and
+       before the filter settled. shifter_hold moved vdda at 0.1 V/us with
+       vddl present and read 0.05 mV against 100 mV, a figure that cannot
+       fail.
+     - medium
+     - The system bench reads the outputs in the run's last 2 us, 14 us
+       after sel returns, the crossing bench 9 to 11 us after done, just
+       before its sweep, and the ramp bench in its last 2 us. The
+       measurement gives no figure when its window begins less than 10 us
+       after done. The shifter bench steps vdda by 1.4 V within 10 ns, with
+       vddl present and absent, and the level shifter gained two
+       cross-coupled keeper NMOS, which hold its low output low without
+       vddl (design notes).
+     - project rows shifter_hold and shifter_hold_lost with the 10 ns step,
+       the reading windows of the ``system``, ``crossing`` and ``ramp``
+       benches, and ``test_system_reads_the_calibrated_value_after_settling``
+       and ``test_crossing_reads_before_the_sweep`` in
+       ``tests/test_measure.py``.

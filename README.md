@@ -21,6 +21,8 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
                                                      └─► PMOS copy ─► ical ─► 60 kOhm ext.
                                                                        │
                                            vref (0.6 V) ─► preamp ─► strongarm ─► comp
+
+ sel ─► hold_timer ─► sel_late to supply_mux, track to fanout (holds the legs' gate)
 ```
 
 ## Results
@@ -178,11 +180,20 @@ their slots are longer.
 | Slot, cycles | 2 | 3 | 3 | 3 | 3 | 2 |
 | Settling before the decision, us | 1.5 | 2.5 | 2.5 | 2.5 | 2.5 | 1.5 |
 
-A bit is kept when ical is below vref. Three cycles after the last decision,
-once the sel synchroniser has flushed, done rises, `round` adds half an LSB,
-and cal_en falls. done rises 54 cycles after start. The fan-out filter's
-bypass opens 3 to 6 us after cal_en falls, so that the master absorbs the
-step of the calibration leg switching off.
+A bit is kept when ical is below vref. One cycle after the last decision
+`round` adds half an LSB and cal_en falls, and the outputs settle from the
+calibration leg switching off while the fan-out's bypass still holds them to
+the master. Two cycles later, once the sel synchroniser has flushed, done
+rises, 54 cycles after start. The fan-out filter's bypass opens 3 to 6 us
+after cal_en falls, 1 to 4 us after done.
+
+Every edge of sel, before or after done, starts the hold timer. It opens a
+switch between the fan-out's master and its legs' gate, so that the outputs
+hold on the gate's capacitance, and closes it again 4.2 to 6.7 us after the
+last edge, once the reference has recovered from the step of vdda. The
+multiplexer takes sel through a 60 ns delay, so that the hold is in before
+vdda moves. A move of sel at any instant after done therefore meets the
+changeover limit.
 
 ## Layout of the project
 
