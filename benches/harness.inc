@@ -23,6 +23,29 @@ Vsel sel_source 0 pwl(0 {sel_first * vddl} {tsel} {sel_first * vddl} {tsel + 5n}
 + {tback} {sel_last * vddl} {tback + 5n} {sel_first * vddl})
 Rsel sel_source sel 1k
 
+* time step guard
+* Mark with breakpoints the instants at which latches flip with no source edge near them: the
+* multiplexer 30 to 110 ns after each sel edge, once sel_late crosses, and the hold's release
+* 4.02 to 4.26, 5.0 to 5.24 or 6.37 to 6.61 us after it at the fast, typical and slow corners.
+* ngspice restarts with a short step at each breakpoint. A 10 ns step across such a flip let a
+* Newton step run away in the kit's PSP model (design notes).
+Vguard_move guard_move 0 pulse(0 1m {tsel + 30n} 2.5n 2.5n 2.5n 10n 8)
+Vguard_back guard_back 0 pulse(0 1m {tback + 30n} 2.5n 2.5n 2.5n 10n 8)
+Vguard_fast guard_fast 0 pulse(0 1m {tsel + 4.02u} 5n 5n 5n 20n 12)
+Vguard_typical guard_typical 0 pulse(0 1m {tsel + 5.0u} 5n 5n 5n 20n 12)
+Vguard_slow guard_slow 0 pulse(0 1m {tsel + 6.37u} 5n 5n 5n 20n 12)
+Vguard_fast_back guard_fast_back 0 pulse(0 1m {tback + 4.02u} 5n 5n 5n 20n 12)
+Vguard_typical_back guard_typical_back 0 pulse(0 1m {tback + 5.0u} 5n 5n 5n 20n 12)
+Vguard_slow_back guard_slow_back 0 pulse(0 1m {tback + 6.37u} 5n 5n 5n 20n 12)
+Rguard_move guard_move 0 1meg
+Rguard_back guard_back 0 1meg
+Rguard_fast guard_fast 0 1meg
+Rguard_typical guard_typical 0 1meg
+Rguard_slow guard_slow 0 1meg
+Rguard_fast_back guard_fast_back 0 1meg
+Rguard_typical_back guard_typical_back 0 1meg
+Rguard_slow_back guard_slow_back 0 1meg
+
 * calibration clock
 * Start the clock once vddl and reset are settled, as the radio's oscillator does, and stop it a few
 * cycles after done to keep the run short.

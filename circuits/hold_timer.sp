@@ -1,5 +1,4 @@
 * changeover hold timer
-.include level_shifter.sp
 .subckt hold_timer sel vddl vdda vss sel_late track
 
 * input buffer
@@ -44,7 +43,11 @@ XSIN reset stretch vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * crosses at about 0.42 vddl, 0.55 RC, and the rppd and cmim corners give 4.2 to 6.7 us,
 * twice the 2 us over which the reference recovers from a 1.4 V step.
 XRT vddl timing vss rppd w=0.5u l=2300u b=0
-XCT timing vss cap_cmim w=73u l=73u
+* Split the 8 pF between vss and vddl, so that the timing node comes up at 0.6 vddl with vddl
+* and the hold starts released. A release during power-up flipped the level shifter at an
+* instant that no source edge marks, and ngspice stopped there.
+XCT timing vss cap_cmim w=44u l=44u
+XCC vddl timing cap_cmim w=57u l=57u
 * empties 8 pF in about 20 ns at the slow corner
 XMR timing reset vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
@@ -65,7 +68,14 @@ XNRN1 track_vddl running vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XNRN2 track_vddl reset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * level shift to vdda
-Xshift track_vddl track trackn vdda vddl vss level_shifter
+* A plain cross-coupled shifter without the code shifters' keepers, because the hold releases
+* at an instant that no source edge marks, and ngspice stopped at the keepers' faster snap.
+XLI1P track_vddlb track_vddl vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XLI1N track_vddlb track_vddl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XLN1 trackn track_vddl vss vss sg13_hv_nmos w=4u l=0.45u ng=2 m=1 $ wide, to overpower the PMOS with 1.08 V of gate drive at ss, -40 C
+XLN2 track track_vddlb vss vss sg13_hv_nmos w=4u l=0.45u ng=2 m=1 $ wide, to overpower the PMOS with 1.08 V of gate drive at ss, -40 C
+XLP1 trackn track vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 m=1 $ narrow and long, weak against the pull-down at 3.6 V
+XLP2 track trackn vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 m=1 $ narrow and long, weak against the pull-down at 3.6 V
 
 * wire loads
 XCP1 timing vss cparasitic c=10f
