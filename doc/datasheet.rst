@@ -1049,24 +1049,21 @@ Open items
 These items are on the pending list in ``signoff/pending``, which CI
 prints whole.
 
-* **Wide changeover, row changeover_wide.** On the extracted core, moving
-  sel from a 3.6 V source to a 2.2 V source and back moves the outputs by
-  8.5% at slow and 6.0% at fast for about 2 us (system bench, CI run,
-  extracted core), against the project's 5%.
-  The changeover between sources of the specification's rows (changeover)
-  stays within 5% at every corner. Nine recorded attempts are in the
-  design notes. The rest of the excursion is pbias recovering slowly after
-  the step, and removing it needs changes in the core's routing.
-* **Well assist bias.** The well assist decides before its own bias is
-  established. Its switch beside the lower source is held off by the
-  source difference, and its two switches break before they make, so the
-  back-flow rows are met. Three attempts and a fourth round of seven
-  versions that held the assist off until its bias was ready either raised
-  the back-flow into the lower source or broke the well bench's DC sweeps.
-  Two further rounds built a hold-off with a nanoampere reference, a ready
-  signal and held pass devices. It kept the back-flow of the multiplexer
-  alone below 0.8 uA in transients, but the well bench's DC operating
-  points then failed (design notes).
+* **Back-flow in every power-up order, row mux_backflow.** Powering the
+  multiplexer alone up with the sources at 2.2 and 3.6 V in the orders
+  that the ranges allow drives up to 11.4 uA at tt, 38.2 uA at slow and
+  11.6 uA at fast into the lower source for nanoseconds to microseconds,
+  against the project's 2 uA, and some of these runs stop in ngspice. The
+  well assist acts before its bias is established, and its two switches
+  break before they make in one direction only. Once both sources are up
+  the current into the lower source stays below 1 nA, and the whole-IP
+  ramp bench's back-flow rows are met. Three recorded attempts are in the
+  design notes.
+* **Power-off on a 10 ms ramp at the slow corner, row mux_off_slow_ramp.**
+  Without vddl, the run of both sources rising over 10 ms stops in ngspice
+  at 2.95 ms at the slow corner, where the starved well assist oscillates.
+  Up to the stop the level detector holds vdda below 5 mV, and at tt and
+  fast the row is met.
 * **Flow density rules.** The trim logic's flow runs its rule check without
   the global density rules, which your top level judges.
 * **Figure labels.** signoff's log calls every whole-IP and model figure

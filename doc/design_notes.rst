@@ -1040,7 +1040,8 @@ Attempt records that signoff reads as files
    The same CI run stopped the row changeover_wide with an error, because
    its ``out_of_reach`` list held the three attempts as sentences, and
    signoff reads each entry as the path of a record. The list is gone. The
-   attempts stay in these notes, and the row stays on the pending list.
+   attempts stay in these notes. The row left the pending list once the
+   fan-out's hold met it (see "Changeover hold").
 
 A typical run that failed on a row of other corners
    ``make typical`` ran ``signoff sim`` of the system bench with
@@ -1085,6 +1086,48 @@ Run time of the whole-IP benches
    With all of these, the CI run of commit b9ccaa3 took 1523 s of wall
    time and 183 CPU minutes, and a typical system run on the same clone
    took 116.6 CPU s on one thread with nothing else running.
+
+Runs that stopped at the hold's edges
+   The first CI run with the hold (commit 80eacf9) lost five runs to
+   "timestep too small" at the well's junction. Typical sample 1 stopped
+   at 76.70 us and fast sample 5 at 64.72 us, each just as the hold
+   released, 5.2 and 4.2 us after a sel edge. Slow sample 7 stopped 80 ns
+   after sel moved, where the multiplexer flips on sel_late. The wide
+   changeover at tt stopped at 8.29 us, where the timer released the hold
+   during power-up, and the model bench's code sweep at the slow corner at
+   4.05 us, while vddl rose and the vddl detector and the code shifters
+   flipped. Each flip comes at an instant that no source edge marks, so
+   ngspice could take a whole 10 ns step (50 ns in the model's block decks)
+   across a regenerating latch. Three changes were made.
+
+   1. Breakpoints 30 to 110 ns after each sel edge and around the hold's
+      release at each corner in ``benches/harness.inc``, and every 5 ns
+      while vddl rises in the model's block decks. The slow runs, the
+      model bench at slow and the fast samples then completed, but the
+      fast run without mismatch stopped at 64.67 us, again at the release
+      (local runs).
+   2. The hold timer's timing capacitor split between vss and vddl, so
+      that the timing node comes up at 0.6 vddl and the hold starts
+      released, with no flip during power-up.
+   3. A plain cross-coupled level shifter in the hold timer in place of
+      the code shifters' circuit with its keepers, whose faster snap at the
+      release stopped the fast run. The fast run then completed (local
+      run).
+
+CI over its budget
+   The CI run of commit 80eacf9 took 1931 s of wall time and 243 CPU
+   minutes on this machine's eight cores, against 30 minutes and 200 CPU
+   minutes. The system bench's 33 runs took 6275 s, the crossing bench's
+   18 runs 3120 s, the ramp bench's 12 runs 2486 s, the model bench 644 s,
+   the multiplexer's 144 power-up runs 643 s and the system run with the
+   kit's flip-flops 549 s (the run folders' times in that CI run). Each
+   whole-IP run costs about 2 CPU s a simulated microsecond, set by the
+   10 ns step cap. This round added about 8.5 us to each system run, for
+   the return of sel and the reading of the outputs after the last hold
+   has released, a wide changeover at tt and the power-up bench. No
+   attempt to bring the total back under 200 CPU minutes was made. A
+   larger step cap is the one change that would, and the kit notes record
+   the stops that it caused.
 
 Corner crossings
 ----------------

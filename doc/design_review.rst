@@ -52,8 +52,9 @@ First review
      - Every PMOS well outside the multiplexer sits on vdda, pbias and pcasc
        are tied to vdda by cap_cmim, and the fan-out legs sit behind a 2 us
        filter that is bypassed only while calibrating.
-     - ``system`` bench, rows changeover_tt and changeover, stepping +0.7 V at
-       slow and -0.7 V at fast.
+     - ``system`` bench, rows changeover_tt and changeover, which calibrate on
+       the higher source and step vdda to the other source and back at every
+       corner.
    * - 4
      - At the slow corner the sources end at 2.2 V, so a time origin taken
        where a node crosses 2.2 V is never found.
@@ -148,11 +149,12 @@ Second review
      - The changeover is budgeted for 0.7 V, but the sources allow a 1.4 V
        step from 3.6 V to 2.2 V.
      - medium
-     - The bias coupling must be budgeted for a 1.4 V step. The bypass
-       capacitors of pbias and pcasc grew from 1.35 pF to 7.35 pF.
-     - project row changeover_wide, 3.6 V to 2.2 V and back at the slow and
-       fast corners. *open*: the slow corner still moves the outputs by
-       5.07% (local sign-off run, schematic, design notes).
+     - The changeover is budgeted at 2.5% for a 1.4 V step. The bypass
+       capacitors of pbias and pcasc grew from 1.35 pF to 7.35 pF, and the
+       fan-out now holds its legs' gate through every sel move (design
+       notes).
+     - project rows changeover_wide and changeover_early_wide, 3.6 V to
+       2.2 V and back at every corner.
 
 Review of the first milestone as built
 --------------------------------------
