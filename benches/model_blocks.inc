@@ -10,10 +10,10 @@ Vvs2 vs2 0 pwl(0 0 10u 2.9)
 Vvddl vddl 0 pwl(0 0 5u {vddl})
 
 * time step guard
-* Mark with breakpoints every 5 ns the rise of vddl from 0.5 to 1.08 V, in which the vddl
-* detector and the code shifters flip with no source edge near them. A 50 ns step across such
-* a flip let a Newton step run away in the kit's PSP model (design notes).
-Vguard guard 0 pulse(0 1m 2.3u 5n 5n 5n 20n 150)
+* Mark with breakpoints every 5 ns the power-up, in which the vddl detector, the code shifters
+* and the well assist flip with no source edge near them. A 50 ns step across such a flip let a
+* Newton step run away in the kit's PSP model (design notes).
+Vguard guard 0 pulse(0 1m 0 5n 5n 5n 20n 600)
 Rguard guard 0 1meg
 Vsel sel 0 0
 Vcal_en cal_en_source 0 pwl(0 0 5u {vddl})
