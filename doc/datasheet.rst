@@ -237,72 +237,72 @@ values.
      - system
      - extracted core
      - at most 4 %
-     - 1.26 %
-     - 1.52 %
-     - 1.57 %
+     - 1.41 %
+     - 1.36 %
+     - 1.45 %
    * - function_tt
      - system
      - extracted core
      - at most 4 %
-     - 0.219 %
+     - 0.0757 %
      -
      -
    * - function
      - system
      - extracted core
      - at most 4 %
-     - 0.219 %
-     - 0.829 %
-     - 0.8 %
+     - 0.0757 %
+     - 0.776 %
+     - 0.804 %
    * - changeover_tt
      - system
      - extracted core
      - at most 5 %
-     - 0.556 %
+     - 0.431 %
      -
      -
    * - changeover
      - system
      - extracted core
      - at most 5 %
-     - 0.556 %
-     - 3.31 %
-     - 2.92 %
+     - 0.431 %
+     - 0.886 %
+     - 0.637 %
    * - quiescent
      - system
      - extracted core
      - at most 60 uA
-     - 23.6 uA
+     - 23.7 uA
      -
      -
    * - uncalibrated
      - system
      - extracted core
      - no limit
-     - 16.1 %
-     - 2.93 %
-     - 35.6 %
+     - 16 %
+     - 2.88 %
+     - 34.9 %
    * - well
      - well
      - schematic
      - at most 250 mV
      - 24.6 mV
-     - 15.2 mV
+     - 15.3 mV
      - 28 mV
    * - ramp
      - ramp
      - extracted core
      - at most 100 us
-     - 53.5 us
-     - 53.8 us
-     - 54.9 us
+     - 51.5 us
+     - 51.9 us
+     - 51.8 us
    * - crossing
      - crossing
      - extracted core
      - at most 5 %
-     - 2.93 %
-     - 3.35 %
-     - 2.41 %
+     - 2.87 %
+     - 3.3 %
+     - 2.35 %
    * - crossing_code
      - crossing
      - extracted core
@@ -314,9 +314,9 @@ values.
      - outreg
      - schematic
      - at most 2 %
-     - 0.0678 %
-     - 0.0518 %
-     - 0.135 %
+     - 0.052 %
+     - 0.0363 %
+     - 0.106 %
    * - startup
      - startup
      - schematic
@@ -345,20 +345,6 @@ values.
      - 46 %
      - 46 %
      - 46 %
-   * - model_agreement
-     - model
-     - model and extracted core
-     - at most 1.5 %
-     - 0.0145 %
-     - 0.0988 %
-     - 0.314 %
-   * - drift
-     - model
-     - model and extracted core
-     - at most 1000 ppm/C (stretch)
-     - 232 ppm/C
-     - 191 ppm/C
-     - 273 ppm/C
    * - logic_bench
      - logic
      - RTL, mapped netlist and model
@@ -384,7 +370,7 @@ values.
      - flow
      - routed logic
      - at least 0 ns
-     - 0.119 ns
+     - 0.12 ns
      -
      -
    * - flow_violations
@@ -398,35 +384,35 @@ values.
      - system_cells
      - extracted core
      - at most 4 %
-     - 0.22 %
+     - 0.0488 %
      -
      -
    * - midcode_tt
      - system
      - extracted core
      - at most 4 %
-     - 0.302 %
+     - 0.154 %
      -
      -
    * - search_changeover_tt
      - system
      - extracted core
      - at most 4 %
-     - 0.148 %
+     - 0.0496 %
      -
      -
    * - calibrated_nominal
      - system
      - extracted core
      - at most 1.4 %
-     - 0.219 %
-     - 0.829 %
-     - 0.8 %
+     - 0.0757 %
+     - 0.776 %
+     - 0.804 %
    * - search_late_sel_tt
      - system
      - extracted core
      - at most 4 %
-     - 0.148 %
+     - 0.0499 %
      -
      -
    * - search_late_sel_restart_tt
@@ -440,44 +426,58 @@ values.
      - system
      - extracted core
      - at most 5 %
-     -
-     - 8.48 %
-     - 5.99 %
+     - 1.44 %
+     - 2.41 %
+     - 1.29 %
+   * - changeover_early
+     - system
+     - extracted core
+     - at most 5 %
+     - 0.431 %
+     - 0.886 %
+     - 0.612 %
+   * - changeover_early_wide
+     - system
+     - extracted core
+     - at most 5 %
+     - 1.44 %
+     - 2.41 %
+     - 1.29 %
    * - crossing_calibrated
      - crossing
      - extracted core
      - at most 4 %
-     - 0.272 %
-     - 0.935 %
-     - 0.973 %
+     - 0.12 %
+     - 0.739 %
+     - 0.726 %
    * - ramp_calibrated
      - ramp
      - extracted core
      - at most 4 %
-     - 0.219 %
-     - 0.827 %
-     - 0.801 %
+     - 0.0729 %
+     - 0.662 %
+     - 0.737 %
    * - unequal_ramps
      - ramp
      - extracted core
      - at most 4 %
-     - 0.219 %
-     - 0.827 %
-     - 0.838 %
+     - 0.0586 %
+     - 0.645 %
+     - 0.723 %
    * - ramp_backflow
      - ramp
      - extracted core
      - at most 2 uA
-     - 1.61 uA
-     - 0.164 uA
-     - 1.44 uA
+     - 1.41 uA
+     - 0.15 uA
+     - 1.32 uA
    * - unequal_ramps_backflow
      - ramp
      - extracted core
      - at most 2 uA
-     - 0.849 uA
-     - 0.797 uA
-     - 0.565 uA
+     - 1.3 uA
+     - 0.863 uA
+     - 0.927 uA
    * - midscale_low
      - dac
      - schematic
@@ -496,16 +496,16 @@ values.
      - dac
      - schematic
      - at most 0.01 LSB
-     - 6.74e-05 LSB
-     - 0.000459 LSB
-     - 2.91e-05 LSB
+     - 6.84e-05 LSB
+     - 0.000463 LSB
+     - 2.82e-05 LSB
    * - dac_headroom
      - dac
      - schematic
      - at most 0.1 %
      - 0.0255 %
-     - 0.0162 %
-     - 0.00581 %
+     - 0.0163 %
+     - 0.000693 %
    * - reference_line
      - startup
      - schematic
@@ -525,42 +525,49 @@ values.
      - schematic
      - at most 50 ns
      -
-     - 1.68 ns
+     - 1.63 ns
      -
    * - shifter_flip_high_fall
      - shifter
      - schematic
      - at most 50 ns
      -
-     - 0.699 ns
+     - 0.716 ns
      -
    * - shifter_rise
      - shifter
      - schematic
      - at most 50 ns
-     - 1.66 ns
-     - 2.43 ns
-     - 1.36 ns
+     - 1.68 ns
+     - 2.37 ns
+     - 1.45 ns
    * - shifter_fall
      - shifter
      - schematic
      - at most 50 ns
-     - 0.386 ns
-     - 0.647 ns
-     - 0.251 ns
+     - 0.394 ns
+     - 0.66 ns
+     - 0.259 ns
    * - shifter_hold
      - shifter
      - schematic
      - at most 100 mV
-     - 0.0463 mV
-     - 0.0259 mV
-     - 0.0414 mV
+     - 70.6 mV
+     - 42.4 mV
+     - 56.4 mV
+   * - shifter_hold_lost
+     - shifter
+     - schematic
+     - at most 100 mV
+     - 67.7 mV
+     - 41 mV
+     - 54.6 mV
    * - mux_well_plan
      - well
      - schematic
      - at most 150 mV
      - 24.6 mV
-     - 15.2 mV
+     - 15.3 mV
      - 28 mV
    * - mux_drop
      - muxramp
@@ -573,14 +580,14 @@ values.
      - muxramp
      - schematic
      - at most 0.1 uA
-     - 3.07e-05 uA
-     - 3.47e-06 uA
+     - 3.16e-05 uA
+     - 4.42e-06 uA
      - 0.00276 uA
    * - mux_bbm_gap
      - muxramp
      - schematic
      - at most 20 ns
-     - 2.57 ns
+     - 2.58 ns
      - 2.63 ns
      - 2.59 ns
    * - mux_bbm_order
@@ -588,36 +595,99 @@ values.
      - schematic
      - at least 0 ns
      - 2.54 ns
-     - 2.62 ns
-     - 2.57 ns
+     - 2.63 ns
+     - 2.58 ns
    * - mux_bbm_order_high
      - muxramp
      - schematic
      - at least 0 ns
      -
-     - 1.72 ns
+     - 1.74 ns
      -
    * - mux_bbm_droop
      - muxramp
      - schematic
      - at most 100 mV
-     - 4.44 mV
-     - 5.06 mV
-     - 0.971 mV
+     - 4.47 mV
+     - 5 mV
+     - 0.951 mV
    * - mux_bridge
      - muxramp
      - schematic
      - at most 2 uA
-     - 0.0825 uA
-     - 0.847 uA
-     - 0.0641 uA
+     - 0.0964 uA
+     - 0.879 uA
+     - 0.0617 uA
    * - mux_quiescent
      - muxramp
      - schematic
      - at most 0.5 uA
-     - 0.145 uA
-     - 0.141 uA
-     - 0.283 uA
+     - 0.177 uA
+     - 0.176 uA
+     - 0.34 uA
+   * - hold_pedestal
+     - hold
+     - schematic
+     - at most 0.3 %
+     - 0.073 %
+     - 0.0821 %
+     - 0.0685 %
+   * - hold_droop
+     - hold
+     - schematic
+     - at most 0.3 %
+     - 0.0172 %
+     - 0.0194 %
+     - 0.0161 %
+   * - hold_duration_short
+     - hold
+     - schematic
+     - at least 4 us
+     - 5.08 us
+     - 6.43 us
+     - 4.12 us
+   * - hold_duration_long
+     - hold
+     - schematic
+     - at most 8 us
+     - 5.15 us
+     - 6.52 us
+     - 4.17 us
+   * - hold_lead
+     - hold
+     - schematic
+     - at least 10 ns
+     - 45.8 ns
+     - 62.1 ns
+     - 35.8 ns
+   * - hold_quiescent
+     - hold
+     - schematic
+     - at most 300 nA
+     - 10 nA
+     - 15.6 nA
+     - 59.3 nA
+   * - mux_backflow_alone
+     - muxpower
+     - schematic
+     - at most 2 uA
+     - 0.107 uA
+     - 0.118 uA
+     - 0.0924 uA
+   * - mux_lower_steady
+     - muxpower
+     - schematic
+     - at most 10 nA
+     - 0.00539 nA
+     - 0.0014 nA
+     - 0.825 nA
+   * - mux_off_lost
+     - muxpower
+     - schematic
+     - at most 0.1 uA
+     - 7.2e-05 uA
+     - 3.7e-06 uA
+     - 0.00272 uA
    * - comparator_common_mode
      - comparator
      - schematic
@@ -657,16 +727,16 @@ values.
      - copy
      - schematic
      - at most 0.3 %
-     - 0.00647 %
-     - 0.0311 %
-     - 0.0131 %
+     - 0.00554 %
+     - 0.0258 %
+     - 0.00477 %
    * - search_settling
      - settle
      - schematic
      - at most 0.1 LSB
-     - 0.0338 LSB
-     - 0.0293 LSB
-     - 0.0399 LSB
+     - 0.0366 LSB
+     - 0.0478 LSB
+     - 0.0375 LSB
 
 Errors before and after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

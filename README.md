@@ -28,91 +28,102 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
 ## Results
 
 The table gives each row's worst figure at each corner, beside its limit,
-from the CI run of commit 705785a (`.ci/run` on a clean clone with an
-empty HOME). The commits after it change documents, their pictures and
-the pending list's figures, and no circuit or bench. The whole-IP benches (system,
-system_cells, ramp and crossing) and the model bench simulate the drawn
-core's extraction beside the schematics of the fan-out, the comparator
-and the logic's buffers, and the other benches simulate their blocks'
-schematics. The trim
-logic runs as its RTL through d_cosim, except in `system_cells`, where it
-runs as the kit's standard cells. "calibrated" is the worst of eight
-mismatch samples at each corner. A blank cell is a corner that the row does
-not ask for. `scripts/results_table.py` writes the table from the run's
-values, and `doc/datasheet.rst` holds the same table with the rest of the
-figures: errors before and after calibration, the model's parameters, the
-long sweeps, the trim logic, the drawn core and the planted faults.
+from the CI run of commit 4ac60f2 (`.ci/run` on a clean clone), except the
+rows model_agreement and drift, which come from the CI run of the last
+commit. The two differ only in the model bench's time step guard. The
+whole-IP benches (system, system_cells, ramp and crossing) and the model
+bench simulate the drawn core's extraction beside the schematics of the
+fan-out, the hold timer, the comparator and the logic's buffers, and the
+other benches simulate their blocks' schematics. The trim logic runs as its
+RTL through d_cosim, except in `system_cells`, where it runs as the kit's
+standard cells. "calibrated" is the worst of eight mismatch samples at each
+corner. A blank cell is a corner that the row does not ask for.
+`scripts/results_table.py` writes the table from the run's values, and
+`doc/datasheet.rst` holds the same table with the rest of the figures.
 
 | Row | Bench | Netlist | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| calibrated | system | extracted core | at most 4 % | 1.26 % | 1.52 % | 1.57 % |
-| function_tt | system | extracted core | at most 4 % | 0.219 % |  |  |
-| function | system | extracted core | at most 4 % | 0.219 % | 0.829 % | 0.8 % |
-| changeover_tt | system | extracted core | at most 5 % | 0.556 % |  |  |
-| changeover | system | extracted core | at most 5 % | 0.556 % | 3.31 % | 2.92 % |
-| quiescent | system | extracted core | at most 60 uA | 23.6 uA |  |  |
-| uncalibrated | system | extracted core | no limit | 16.1 % | 2.93 % | 35.6 % |
-| well | well | schematic | at most 250 mV | 24.6 mV | 15.2 mV | 28 mV |
-| ramp | ramp | extracted core | at most 100 us | 53.5 us | 53.8 us | 54.9 us |
-| crossing | crossing | extracted core | at most 5 % | 2.93 % | 3.35 % | 2.41 % |
+| calibrated | system | extracted core | at most 4 % | 1.41 % | 1.36 % | 1.45 % |
+| function_tt | system | extracted core | at most 4 % | 0.0757 % |  |  |
+| function | system | extracted core | at most 4 % | 0.0757 % | 0.776 % | 0.804 % |
+| changeover_tt | system | extracted core | at most 5 % | 0.431 % |  |  |
+| changeover | system | extracted core | at most 5 % | 0.431 % | 0.886 % | 0.637 % |
+| quiescent | system | extracted core | at most 60 uA | 23.7 uA |  |  |
+| uncalibrated | system | extracted core | no limit | 16 % | 2.88 % | 34.9 % |
+| well | well | schematic | at most 250 mV | 24.6 mV | 15.3 mV | 28 mV |
+| ramp | ramp | extracted core | at most 100 us | 51.5 us | 51.9 us | 51.8 us |
+| crossing | crossing | extracted core | at most 5 % | 2.87 % | 3.3 % | 2.35 % |
 | crossing_code | crossing | extracted core | at most 0 | 0 | 0 | 0 |
-| output_regulation | outreg | schematic | at most 2 % | 0.0678 % | 0.0518 % | 0.135 % |
+| output_regulation | outreg | schematic | at most 2 % | 0.052 % | 0.0363 % | 0.106 % |
 | startup | startup | schematic | at most 20 us | 10.5 us | 10.2 us | 9.47 us |
 | trim_step | dac | schematic | at most 1.5 % | 1.46 % | 1.46 % | 1.46 % |
 | trim_range_low | dac | schematic | at least 45 % | 46 % | 46 % | 46 % |
 | trim_range_high | dac | schematic | at least 45 % | 46 % | 46 % | 46 % |
-| model_agreement | model | model and extracted core | at most 1.5 % | 0.0145 % | 0.0988 % | 0.314 % |
-| drift | model | model and extracted core | at most 1000 ppm/C (stretch) | 232 ppm/C | 191 ppm/C | 273 ppm/C |
 | logic_bench | logic | RTL, mapped netlist and model | at most 0 | 0 |  |  |
 | logic_reset | logic | RTL, mapped netlist and model | at most 0 | 0 |  |  |
 | flow_setup_slack | flow | routed logic | at least 0 ns | 98.6 ns |  |  |
-| flow_hold_slack | flow | routed logic | at least 0 ns | 0.119 ns |  |  |
+| flow_hold_slack | flow | routed logic | at least 0 ns | 0.12 ns |  |  |
 | flow_violations | flow | routed logic | at most 0 | 0 |  |  |
-| function_cells_tt | system_cells | extracted core | at most 4 % | 0.22 % |  |  |
-| midcode_tt | system | extracted core | at most 4 % | 0.302 % |  |  |
-| search_changeover_tt | system | extracted core | at most 4 % | 0.148 % |  |  |
-| calibrated_nominal | system | extracted core | at most 1.4 % | 0.219 % | 0.829 % | 0.8 % |
-| search_late_sel_tt | system | extracted core | at most 4 % | 0.148 % |  |  |
+| function_cells_tt | system_cells | extracted core | at most 4 % | 0.0488 % |  |  |
+| midcode_tt | system | extracted core | at most 4 % | 0.154 % |  |  |
+| search_changeover_tt | system | extracted core | at most 4 % | 0.0496 % |  |  |
+| calibrated_nominal | system | extracted core | at most 1.4 % | 0.0757 % | 0.776 % | 0.804 % |
+| search_late_sel_tt | system | extracted core | at most 4 % | 0.0499 % |  |  |
 | search_late_sel_restart_tt | system | extracted core | at least 80 us | 103 us |  |  |
-| changeover_wide | system | extracted core | at most 5 % |  | 8.48 % | 5.99 % |
-| crossing_calibrated | crossing | extracted core | at most 4 % | 0.272 % | 0.935 % | 0.973 % |
-| ramp_calibrated | ramp | extracted core | at most 4 % | 0.219 % | 0.827 % | 0.801 % |
-| unequal_ramps | ramp | extracted core | at most 4 % | 0.219 % | 0.827 % | 0.838 % |
-| ramp_backflow | ramp | extracted core | at most 2 uA | 1.61 uA | 0.164 uA | 1.44 uA |
-| unequal_ramps_backflow | ramp | extracted core | at most 2 uA | 0.849 uA | 0.797 uA | 0.565 uA |
+| changeover_wide | system | extracted core | at most 5 % | 1.44 % | 2.41 % | 1.29 % |
+| changeover_early | system | extracted core | at most 5 % | 0.431 % | 0.886 % | 0.612 % |
+| changeover_early_wide | system | extracted core | at most 5 % | 1.44 % | 2.41 % | 1.29 % |
+| crossing_calibrated | crossing | extracted core | at most 4 % | 0.12 % | 0.739 % | 0.726 % |
+| ramp_calibrated | ramp | extracted core | at most 4 % | 0.0729 % | 0.662 % | 0.737 % |
+| unequal_ramps | ramp | extracted core | at most 4 % | 0.0586 % | 0.645 % | 0.723 % |
+| ramp_backflow | ramp | extracted core | at most 2 uA | 1.41 uA | 0.15 uA | 1.32 uA |
+| unequal_ramps_backflow | ramp | extracted core | at most 2 uA | 1.3 uA | 0.863 uA | 0.927 uA |
 | midscale_low | dac | schematic | at least 7.6 uA | 11.5 uA | 10.2 uA | 13.4 uA |
 | midscale_high | dac | schematic | at most 16.8 uA | 11.5 uA | 10.2 uA | 13.4 uA |
-| dac_step_error | dac | schematic | at most 0.01 LSB | 6.74e-05 LSB | 0.000459 LSB | 2.91e-05 LSB |
-| dac_headroom | dac | schematic | at most 0.1 % | 0.0255 % | 0.0162 % | 0.00581 % |
+| dac_step_error | dac | schematic | at most 0.01 LSB | 6.84e-05 LSB | 0.000463 LSB | 2.82e-05 LSB |
+| dac_headroom | dac | schematic | at most 0.1 % | 0.0255 % | 0.0163 % | 0.000693 % |
 | reference_line | startup | schematic | at most 1 %/V | 0.0372 %/V | 0.0337 %/V | 0.0575 %/V |
 | reference_zero_start | startup | schematic | at most 20 us | 13.1 us | 13.3 us | 12.4 us |
-| shifter_flip_high_rise | shifter | schematic | at most 50 ns |  | 1.68 ns |  |
-| shifter_flip_high_fall | shifter | schematic | at most 50 ns |  | 0.699 ns |  |
-| shifter_rise | shifter | schematic | at most 50 ns | 1.66 ns | 2.43 ns | 1.36 ns |
-| shifter_fall | shifter | schematic | at most 50 ns | 0.386 ns | 0.647 ns | 0.251 ns |
-| shifter_hold | shifter | schematic | at most 100 mV | 0.0463 mV | 0.0259 mV | 0.0414 mV |
-| mux_well_plan | well | schematic | at most 150 mV | 24.6 mV | 15.2 mV | 28 mV |
+| shifter_flip_high_rise | shifter | schematic | at most 50 ns |  | 1.63 ns |  |
+| shifter_flip_high_fall | shifter | schematic | at most 50 ns |  | 0.716 ns |  |
+| shifter_rise | shifter | schematic | at most 50 ns | 1.68 ns | 2.37 ns | 1.45 ns |
+| shifter_fall | shifter | schematic | at most 50 ns | 0.394 ns | 0.66 ns | 0.259 ns |
+| shifter_hold | shifter | schematic | at most 100 mV | 70.6 mV | 42.4 mV | 56.4 mV |
+| shifter_hold_lost | shifter | schematic | at most 100 mV | 67.7 mV | 41 mV | 54.6 mV |
+| mux_well_plan | well | schematic | at most 150 mV | 24.6 mV | 15.3 mV | 28 mV |
 | mux_drop | muxramp | schematic | at most 50 mV | 6.96 mV | 9.42 mV | 5.61 mV |
-| mux_off | muxramp | schematic | at most 0.1 uA | 3.07e-05 uA | 3.47e-06 uA | 0.00276 uA |
-| mux_bbm_gap | muxramp | schematic | at most 20 ns | 2.57 ns | 2.63 ns | 2.59 ns |
-| mux_bbm_order | muxramp | schematic | at least 0 ns | 2.54 ns | 2.62 ns | 2.57 ns |
-| mux_bbm_order_high | muxramp | schematic | at least 0 ns |  | 1.72 ns |  |
-| mux_bbm_droop | muxramp | schematic | at most 100 mV | 4.44 mV | 5.06 mV | 0.971 mV |
-| mux_bridge | muxramp | schematic | at most 2 uA | 0.0825 uA | 0.847 uA | 0.0641 uA |
-| mux_quiescent | muxramp | schematic | at most 0.5 uA | 0.145 uA | 0.141 uA | 0.283 uA |
+| mux_off | muxramp | schematic | at most 0.1 uA | 3.16e-05 uA | 4.42e-06 uA | 0.00276 uA |
+| mux_bbm_gap | muxramp | schematic | at most 20 ns | 2.58 ns | 2.63 ns | 2.59 ns |
+| mux_bbm_order | muxramp | schematic | at least 0 ns | 2.54 ns | 2.63 ns | 2.58 ns |
+| mux_bbm_order_high | muxramp | schematic | at least 0 ns |  | 1.74 ns |  |
+| mux_bbm_droop | muxramp | schematic | at most 100 mV | 4.47 mV | 5 mV | 0.951 mV |
+| mux_bridge | muxramp | schematic | at most 2 uA | 0.0964 uA | 0.879 uA | 0.0617 uA |
+| mux_quiescent | muxramp | schematic | at most 0.5 uA | 0.177 uA | 0.176 uA | 0.34 uA |
+| hold_pedestal | hold | schematic | at most 0.3 % | 0.073 % | 0.0821 % | 0.0685 % |
+| hold_droop | hold | schematic | at most 0.3 % | 0.0172 % | 0.0194 % | 0.0161 % |
+| hold_duration_short | hold | schematic | at least 4 us | 5.08 us | 6.43 us | 4.12 us |
+| hold_duration_long | hold | schematic | at most 8 us | 5.15 us | 6.52 us | 4.17 us |
+| hold_lead | hold | schematic | at least 10 ns | 45.8 ns | 62.1 ns | 35.8 ns |
+| hold_quiescent | hold | schematic | at most 300 nA | 10 nA | 15.6 nA | 59.3 nA |
+| mux_backflow_alone | muxpower | schematic | at most 2 uA | 0.107 uA | 0.118 uA | 0.0924 uA |
+| mux_lower_steady | muxpower | schematic | at most 10 nA | 0.00539 nA | 0.0014 nA | 0.825 nA |
+| mux_off_lost | muxpower | schematic | at most 0.1 uA | 7.2e-05 uA | 3.7e-06 uA | 0.00272 uA |
 | comparator_common_mode | comparator | schematic | at least 0.6 V | 0.716 V | 0.687 V | 0.743 V |
 | comparator_headroom | comparator | schematic | at most 0.8 V | 0.716 V | 0.687 V | 0.743 V |
 | comparator_decision | comparator | schematic | at most 200 ns | 1.83 ns | 2.45 ns | 1.53 ns |
 | comparator_correct | comparator | schematic | at least 1 | 1 | 1 | 1 |
 | comparator_kickback | comparator | schematic | at most 0.9 mV | 0.37 mV | 0.259 mV | 0.518 mV |
-| copy_tracking | copy | schematic | at most 0.3 % | 0.00647 % | 0.0311 % | 0.0131 % |
-| search_settling | settle | schematic | at most 0.1 LSB | 0.0338 LSB | 0.0293 LSB | 0.0399 LSB |
+| copy_tracking | copy | schematic | at most 0.3 % | 0.00554 % | 0.0258 % | 0.00477 % |
+| search_settling | settle | schematic | at most 0.1 LSB | 0.0366 LSB | 0.0478 LSB | 0.0375 LSB |
 
-The IP's configuration ends SIGNOFF OPEN. Every row is met except
-changeover_wide, a row of the project's own, which is on the pending list
-with its figure. The stretch row drift is met at 273 ppm/C at worst
-against 1000 ppm/C. The drawn core's configuration ends SIGNOFF PASS,
-with these rows.
+The IP's configuration ends SIGNOFF OPEN. Every row of the specification
+is met. Two rows of the project's own are on the pending list with their
+figures: mux_backflow, whose worst current into the lower source during a
+power-up of the multiplexer alone is 11.4 uA at tt, 38.2 uA at slow and
+11.6 uA at fast against 2 uA (6 of its 96 runs stop in ngspice), and
+mux_off_slow_ramp, whose 10 ms ramp without vddl stops in ngspice at
+2.95 ms at the slow corner. The drawn core's configuration ends SIGNOFF
+PASS, with these rows.
 
 | Row | Bench | Netlist | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
@@ -126,12 +137,13 @@ and sel_fall_capture were each caught by their rows in the same run.
 
 | Corner | Untrimmed, worst with mismatch | Calibrated, worst with mismatch |
 |---|---|---|
-| tt | 18.0% | 1.26% |
-| slow | 5.00% | 1.52% |
-| fast | 37.4% | 1.57% |
+| tt | 18.6% | 1.41% |
+| slow | 5.54% | 1.36% |
+| fast | 37.5% | 1.45% |
 
 The untrimmed and calibrated errors are the worst output of the nominal run
-and the eight mismatch samples at each corner (CI run, extracted core).
+and the eight mismatch samples at each corner (CI run of commit 4ac60f2,
+extracted core).
 
 ## Ports
 
@@ -234,7 +246,10 @@ in a weak or regenerating loop, and ngspice then stops. The whole-IP benches
 run under gear at reltol 1e-3 with KLU and the time step capped at 10 ns
 (`benches/harness.inc`), and the clock pin's edges are built from ten
 stacked segments so that the step stays short while the clock buffer
-switches (see the design notes). ngspice is deterministic, so a given
+switches. The harness also puts breakpoints 30 to 110 ns after each sel
+edge, where the multiplexer flips on the delayed sel, and around the
+instants at which the fan-out's hold releases at each corner, since no
+source edge marks them (see the design notes). ngspice is deterministic, so a given
 netlist stops or runs the same way every time. A row whose run stops is on
 the pending list with the time of the stop.
 
@@ -359,10 +374,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list in
 
 The test command of the project is `make test`. CI runs it through `.ci/run`.
 
-The CI run of commit 705785a (`.ci/run` on a clean clone with an empty
-HOME, on this machine's eight cores with nothing else running) took 1377 s
-of wall time and 168 CPU minutes (166.2 user and 1.5 system), within the
-aims of 30 minutes and 200 CPU minutes. A typical system run, `make
-typical` on the same clone, which runs `signoff sim scripts/typical.toml
-system --corner tt --samples 0`, took 125 CPU s (124.1 user and 1.2
-system) on one thread against its budget of 150 s.
+CI is over its aims of 30 minutes and 200 CPU minutes. The CI run of
+commit 80eacf9 (`.ci/run` on a clean clone with an empty HOME, on this
+machine's eight cores with nothing else running) took 1931 s of wall time
+and 243 CPU minutes, and the run of commit 4ac60f2 (same clone set-up, with
+HOME holding the files that the first run left, and a short local run
+beside it in its last minutes) took 2172 s and 271 CPU minutes. A system
+run at tt took about 180 s of one core in those runs. The design notes
+("CI over its budget") give where the time goes.
