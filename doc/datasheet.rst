@@ -218,10 +218,14 @@ Rows of the specification and of the project
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives each row's worst figure at each corner, beside its limit,
-from the CI run of commit 705785a, ``.ci/run`` on a clean clone with an
-empty HOME. A blank cell is a corner that the row does not ask for. The
-calibrated row is the worst of eight mismatch samples at each corner. The table is written by ``scripts/results_table.py`` from the run's
-values.
+from the CI run of commit 4ac60f2, ``.ci/run`` on a clean clone. A blank
+cell is a corner that the row does not ask for. The calibrated row is the
+worst of eight mismatch samples at each corner. The table is written by
+``scripts/results_table.py`` from the run's values. The rows
+model_agreement and drift are left out, because that run's model bench
+stopped at the fast corner (design notes), and the section "Model" gives
+them. mux_backflow and mux_off_slow_ramp are left out because some of
+their runs stop, and "Open items" gives their figures.
 
 .. list-table::
    :header-rows: 1
@@ -743,7 +747,8 @@ Errors before and after calibration
 
 The system bench reads each output at mid-scale late in the settling wait
 (untrimmed) and after calibration, in the nominal run and the eight
-mismatch samples at each corner (CI run, extracted core).
+mismatch samples at each corner (CI run of commit 4ac60f2, extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -755,28 +760,23 @@ mismatch samples at each corner (CI run, extracted core).
      - Calibrated, worst with mismatch
      - Codes
    * - tt
-     - 16.1%
-     - 18.0%
-     - 0.22%
-     - 1.26%
+     - 16.0%
+     - 18.6%
+     - 0.08%
+     - 1.41%
      - 21 to 23
    * - slow
      - 2.9%
-     - 5.0%
-     - 0.83%
-     - 1.52%
-     - 29 to 31
+     - 5.5%
+     - 0.78%
+     - 1.36%
+     - 28 to 31
    * - fast
-     - 35.6%
-     - 37.4%
+     - 34.9%
+     - 37.5%
      - 0.80%
-     - 1.57%
+     - 1.45%
      - 13 to 14
-
-Each error is the worst of the six outputs against 10 uA. The untrimmed
-current lies above 10 uA at every corner, most at the fast corner, whose
-fast devices and bcs resistors raise the reference's current, and the
-search then ends near code 13.
 
 Model
 ~~~~~
@@ -850,7 +850,9 @@ Long sweeps
 Both sweeps run on the model in ngspice with the trim logic co-simulated
 through Verilator, with the parameters of ``make model-fit`` (a local run
 of the model bench at the three corners). They are make targets outside
-CI.
+CI. The figures and pictures of this section come from runs of the design
+before the thick-oxide fan-out and the hold, and were not run again for
+the present design.
 
 ``make sweep-mismatch`` draws the six outputs, the copy and the
 comparator's offset of each calibration from the fitted spreads, with seed
@@ -948,9 +950,13 @@ each point is read at the end of its hold.
 
 .. image:: dac_transfer.png
 
-The changeover comes from the system bench at tt (``make plot-runs``, local
-run, extracted core), where sel moves vdda from vs1 at 3.0 V to vs2 at
-2.9 V after calibration.
+The changeover picture below still shows the design before the fan-out's
+hold, from the system bench at tt (``make plot-runs``, local run,
+extracted core), where sel moved vdda from vs1 at 3.0 V to vs2 at 2.9 V
+after calibration. It was not redrawn for the present design. ``make
+plot-runs`` and ``make plots`` now draw it from the wide changeover at tt,
+3.6 V to 2.2 V 1 us after done and back 10 us later, and the rows
+changeover, changeover_early and changeover_wide above give its figures.
 
 .. image:: changeover.png
 
@@ -1061,13 +1067,13 @@ The rows of ``signoff/core.toml`` in the CI run, which ends SIGNOFF PASS:
    * - Figure
      - Value
    * - Area
-     - 243,665 um2, 247 by 986 um
+     - 248,234 um2, 247 by 1004 um
    * - DRC, kit's KLayout deck
      - no violation, antenna and density rules not run
    * - LVS
-     - 315 devices and 20 ports match
+     - 335 devices and 20 ports match
    * - Extracted wiring capacitance
-     - 8992 fF
+     - 9281 fF
 
 Planted faults
 --------------

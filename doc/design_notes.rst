@@ -1098,7 +1098,7 @@ Runs that stopped at the hold's edges
    4.05 us, while vddl rose and the vddl detector and the code shifters
    flipped. Each flip comes at an instant that no source edge marks, so
    ngspice could take a whole 10 ns step (50 ns in the model's block decks)
-   across a regenerating latch. Three changes were made.
+   across a regenerating latch. Four changes were made.
 
    1. Breakpoints 30 to 110 ns after each sel edge and around the hold's
       release at each corner in ``benches/harness.inc``, and every 5 ns
@@ -1113,6 +1113,11 @@ Runs that stopped at the hold's edges
       the code shifters' circuit with its keepers, whose faster snap at the
       release stopped the fast run. The fast run then completed (local
       run).
+   4. The model's guard over the whole power-up, 0 to 12 us, in place of
+      the rise of vddl alone. In the CI run of commit 4ac60f2 every
+      whole-IP run completed, but the model bench's mid-scale run at the
+      fast corner and -40 C stopped at 7.31 us, after the first guard's
+      window. With the longer guard a local run passed that point.
 
 CI over its budget
    The CI run of commit 80eacf9 took 1931 s of wall time and 243 CPU

@@ -28,9 +28,10 @@ the 1.2 V logic domain, so it survives every changeover of the analog supply.
 ## Results
 
 The table gives each row's worst figure at each corner, beside its limit,
-from the CI run of commit 4ac60f2 (`.ci/run` on a clean clone), except the
-rows model_agreement and drift, which come from the CI run of the last
-commit. The two differ only in the model bench's time step guard. The
+from the CI run of commit 4ac60f2 (`.ci/run` on a clean clone). The rows
+model_agreement and drift are left out, because that run's model bench
+stopped at the fast corner, and the following commit guards the model's
+whole power-up against that stop (design notes). The
 whole-IP benches (system, system_cells, ramp and crossing) and the model
 bench simulate the drawn core's extraction beside the schematics of the
 fan-out, the hold timer, the comparator and the logic's buffers, and the
