@@ -380,6 +380,9 @@ commit 80eacf9 (`.ci/run` on a clean clone with an empty HOME, on this
 machine's eight cores with nothing else running) took 1931 s of wall time
 and 243 CPU minutes, and the run of commit 4ac60f2 (same clone set-up, with
 HOME holding the files that the first run left, and a short local run
-beside it in its last minutes) took 2172 s and 271 CPU minutes. A system
+beside it in its last minutes) took 2172 s and 271 CPU minutes. The run of
+commit 3ec79c2, the last one that changed a bench, ended SIGNOFF OPEN for the
+IP and SIGNOFF PASS for the core, exit 0, in 2652 s of wall time and 268
+CPU minutes (a local model run shared the machine in its first minutes). A system
 run at tt took about 180 s of one core in those runs. The design notes
 ("CI over its budget") give where the time goes.
