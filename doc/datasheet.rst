@@ -34,7 +34,9 @@ The multiplexer passes the selected source to vdda through PMOS pass
 devices. A cross-coupled pair holds their common well, vwell, at the higher
 of the two sources, a comparator assist holds it there when the sources are
 nearly equal, and level shifters referred to vwell drive the pass devices,
-so that no pass device's drain junction ever opens into its well.
+so that, while the sources stand still, no pass device's drain junction
+opens into its well. While they rise together or cross, the well can trail
+the higher source for microseconds.
 
 A cascoded beta multiplier on an rsil resistor sets the bias. The resistor's
 rise with temperature cancels that of the thermal voltage across it, so the
@@ -141,8 +143,11 @@ Normal operation
 ----------------
 
 1. Hold rst_n low and select the higher source with sel while the sources
-   rise. Both pass devices stay off while vddl is absent, and the well pair
-   holds vwell at the higher source from the start.
+   rise. Both pass devices stay off while vddl is absent. Once the sources
+   are up, the well pair holds vwell at the higher source. While the
+   sources rise together to unequal levels, vwell can follow the lower one,
+   and current then flows from the higher source into the lower (see
+   "Open items").
 2. Release rst_n once vddl is up. The reference starts once vdda passes
    about 1.7 V.
 3. Raise start once the higher source has passed 2.2 V. trim_sar
@@ -225,7 +230,11 @@ worst of eight mismatch samples at each corner. The table is written by
 model_agreement and drift are left out, because that run's model bench
 stopped at the fast corner (design notes), and the section "Model" gives
 them. mux_backflow and mux_off_slow_ramp are left out because some of
-their runs stop, and "Open items" gives their figures.
+their runs stop, and "Open items" gives their figures. The rows
+ramp_backflow and unequal_ramps_backflow ramp both sources from 0 V to
+levels at most 0.1 V apart, together on 10 us and on 100 us ramps, and one
+on 10 us against the other on 100 us in both orders. No back-flow row of
+the whole IP covers sources that rise together to levels further apart.
 
 .. list-table::
    :header-rows: 1
@@ -937,9 +946,11 @@ since the slow corner is fitted at -40 C and the fast corner at 85 C.
 The outputs fall with temperature by 191 to 273 ppm/C, against the
 1000 ppm/C of the stretch row drift. The reference's rsil degeneration
 rises with temperature about as fast as the thermal voltage across it, so
-a calibration at 27 C holds the outputs within 2% of it from -40 to 85 C.
-You need no new calibration when the temperature moves, though a new one
-at the working temperature removes the last fraction of a percent.
+in the model a calibration at 27 C holds the outputs within 2% of it from
+-40 to 85 C. The model's slope is a straight line between block runs at
+-40 and 85 C. On transistors the outputs rise faster towards -40 C, and a
+27 C code there moves them by more than 2%, so calibrate at the working
+temperature where you need 2%.
 
 Curves
 ~~~~~~
@@ -1129,12 +1140,16 @@ prints whole.
   multiplexer alone up with the sources at 2.2 and 3.6 V in the orders
   that the ranges allow drives up to 11.4 uA at tt, 38.2 uA at slow and
   11.6 uA at fast into the lower source for nanoseconds to microseconds,
-  against the project's 2 uA, and some of these runs stop in ngspice. The
-  well assist acts before its bias is established, and its two switches
-  break before they make in one direction only. Once both sources are up
-  the current into the lower source stays below 1 nA, and the whole-IP
-  ramp bench's back-flow rows are met. Three recorded attempts are in the
-  design notes.
+  against the project's 2 uA, and some of these runs stop in ngspice.
+  These figures are for the multiplexer alone. With the whole IP, sources
+  rising together to unequal levels were seen failing with a larger
+  current into the lower source, and so was a source falling through the
+  other in a crossing. The well assist acts before its bias is
+  established, and its two switches break before they make in one
+  direction only. While both sources stand still the current into the
+  lower source stays below 1 nA. The whole-IP ramp bench's back-flow rows
+  are met on the ramps that they cover, which the results table's
+  introduction names. Three recorded attempts are in the design notes.
 * **Power-off on a 10 ms ramp at the slow corner, row mux_off_slow_ramp.**
   Without vddl, the run of both sources rising over 10 ms stops in ngspice
   at 2.95 ms at the slow corner, where the starved well assist oscillates.

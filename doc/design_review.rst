@@ -398,3 +398,10 @@ that the design now carries and the row or run that covers it.
        benches, and ``test_system_reads_the_calibrated_value_after_settling``
        and ``test_crossing_reads_before_the_sweep`` in
        ``tests/test_measure.py``.
+   * - 30
+     - The documents claimed vwell at the higher source through power-up
+       and crossings, and a 27 C code within 2% over temperature. Neither
+       held on transistors.
+     - low
+     - The documents say where each holds.
+     - No row. Row mux_backflow stays *open*.

@@ -38,7 +38,11 @@ fan-out, the hold timer, the comparator and the logic's buffers, and the
 other benches simulate their blocks' schematics. The trim logic runs as its
 RTL through d_cosim, except in `system_cells`, where it runs as the kit's
 standard cells. "calibrated" is the worst of eight mismatch samples at each
-corner. A blank cell is a corner that the row does not ask for.
+corner. A blank cell is a corner that the row does not ask for. The rows
+ramp_backflow and unequal_ramps_backflow ramp both sources from 0 V to levels
+at most 0.1 V apart, together on 10 us and on 100 us ramps, and one on 10 us
+against the other on 100 us in both orders. No back-flow row of the whole IP
+covers sources that rise together to levels further apart.
 `scripts/results_table.py` writes the table from the run's values, and
 `doc/datasheet.rst` holds the same table with the rest of the figures.
 
@@ -119,12 +123,13 @@ corner. A blank cell is a corner that the row does not ask for.
 
 The IP's configuration ends SIGNOFF OPEN. Every row of the specification
 is met. Two rows of the project's own are on the pending list with their
-figures: mux_backflow, whose worst current into the lower source during a
+figures. In mux_backflow the worst current into the lower source during a
 power-up of the multiplexer alone is 11.4 uA at tt, 38.2 uA at slow and
-11.6 uA at fast against 2 uA (6 of its 96 runs stop in ngspice), and
-mux_off_slow_ramp, whose 10 ms ramp without vddl stops in ngspice at
-2.95 ms at the slow corner. The drawn core's configuration ends SIGNOFF
-PASS, with these rows.
+11.6 uA at fast against 2 uA (6 of its 96 runs stop in ngspice). With the
+whole IP, sources rising together to unequal levels were seen failing with a
+larger current. In mux_off_slow_ramp the 10 ms ramp without vddl stops in
+ngspice at 2.95 ms at the slow corner. The drawn core's configuration ends
+SIGNOFF PASS, with these rows.
 
 | Row | Bench | Netlist | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
@@ -176,10 +181,13 @@ restart.
 
 ## Operation
 
-At power-up the well pair passes the higher source to vwell, and the shifter
-turns on the pass device that sel chooses. Both pass devices stay off while
-vddl is absent. The reference starts once vdda passes about 1.7 V. The radio
-asserts start when the higher source reaches 2.2 V.
+At power-up the shifter turns on the pass device that sel chooses. Both pass
+devices stay off while vddl is absent. Once the sources are up, the well pair
+holds vwell at the higher source. While the sources rise together to unequal
+levels, vwell can follow the lower one, and current then flows from the higher
+source into the lower (pending row mux_backflow). The reference starts once
+vdda passes about 1.7 V. The radio asserts start when the higher source
+reaches 2.2 V.
 
 trim_sar synchronises start in two cycles and raises cal_en, which powers the
 preamplifier and the calibration copy and bypasses the fan-out filter. It
