@@ -1134,6 +1134,20 @@ CI over its budget
    larger step cap is the one change that would, and the kit notes record
    the stops that it caused.
 
+Model bench over its time-out at the slow corner
+   In a CI run of commit cc9351d on this machine, which took 403 CPU
+   minutes for the work that the run of commit 3ec79c2 did in 268, the
+   model bench at the slow corner had not finished after its 30 minutes.
+   It runs its ten ngspice runs one after the other, and by then it had
+   finished the code sweep (10 minutes), both mid-scale runs and three of
+   the six mismatch runs, at a pace that gives about 44 minutes for the
+   whole bench. Running the independent runs four at a time brought the
+   slow corner down to 23.5 minutes in a second CI run, with the same
+   figures at tt and fast, but the three corners' twelve ngspice processes
+   starved the system run with the kit's flip-flops, which then missed its
+   own 20 minutes. The runs stay one after the other, and the model bench
+   now has 60 minutes.
+
 Corner crossings
 ----------------
 
