@@ -1146,7 +1146,8 @@ Model bench over its time-out at the slow corner
    figures at tt and fast, but the three corners' twelve ngspice processes
    starved the system run with the kit's flip-flops, which then missed its
    own 20 minutes. The runs stay one after the other, and the model bench
-   now has 60 minutes.
+   now has 60 minutes. In the CI run of commit 32d946c its slow corner took
+   49 minutes.
 
 Corner crossings
 ----------------

@@ -383,14 +383,18 @@ SIGNOFF OPEN means that everything that failed is on the pending list in
 
 The test command of the project is `make test`. CI runs it through `.ci/run`.
 
-CI is over its aims of 30 minutes and 200 CPU minutes. The CI run of
-commit 80eacf9 (`.ci/run` on a clean clone with an empty HOME, on this
-machine's eight cores with nothing else running) took 1931 s of wall time
-and 243 CPU minutes, and the run of commit 4ac60f2 (same clone set-up, with
-HOME holding the files that the first run left, and a short local run
-beside it in its last minutes) took 2172 s and 271 CPU minutes. The run of
-commit 3ec79c2, the last one that changed a bench, ended SIGNOFF OPEN for the
-IP and SIGNOFF PASS for the core, exit 0, in 2652 s of wall time and 268
-CPU minutes (a local model run shared the machine in its first minutes). A system
-run at tt took about 180 s of one core in those runs. The design notes
-("CI over its budget") give where the time goes.
+CI is over its aims of 30 minutes and 200 CPU minutes. The CI run of commit
+80eacf9 (`.ci/run` on a clean clone with an empty HOME, on this machine's
+eight cores with nothing else running) took 1931 s of wall time and 243 CPU
+minutes, and the run of commit 4ac60f2 (same clone set-up, with HOME holding
+the files that the first run left, and a short local run beside it in its last
+minutes) took 2172 s and 271 CPU minutes. The run of commit 3ec79c2 ended
+SIGNOFF OPEN for the IP and SIGNOFF PASS for the core, exit 0, in 2652 s of
+wall time and 268 CPU minutes (a local model run shared the machine in its
+first minutes). A system run at tt took about 180 s of one core in those runs.
+The run of commit 32d946c (same clone set-up, empty HOME, nothing else
+running) ended SIGNOFF OPEN for the IP and SIGNOFF PASS for the core, exit 0,
+in 5043 s of wall time and 494 CPU minutes. The model bench at the slow corner
+took 49 minutes of it, and the design notes ("Model bench over its time-out at
+the slow corner") say why it now has 60. The design notes ("CI over its
+budget") give where the time goes.
